@@ -1,0 +1,30 @@
+"""Build every library view: GDS and SPICE for each cell.
+
+Run as python -m wadtile.build [FOLDER]; the views go to FOLDER/gds and
+FOLDER/spice, build/ by default.
+"""
+
+import sys
+from pathlib import Path
+
+from wadtile import library
+
+
+def build(folder):
+    folder = Path(folder)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+    for cell in library.CELLS:
+        print(f"build: {cell.name}")
+        library.layout_of(cell).write(str(folder / "gds" / f"{cell.name}.gds"))
+        (folder / "spice" / f"{cell.name}.spice").write_text(cell.spice())
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    build(argv[0] if argv else "build")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

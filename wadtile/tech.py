@@ -1,0 +1,111 @@
+"""SKY130 layers, grid and drawing rules.
+
+Every number that a generator draws with is defined here once. Lengths are
+in micrometres as the rule deck writes them, and `dbu` turns them into the
+integer database units the generators draw in.
+"""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+DBU_UM = 0.001
+GRID_UM = 0.005
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+}
+
+# Rules by their names in the kit's design rule manual, in um
+RULES = {
+    "difftap.1": 0.15,    # diff and tap width
+    "difftap.2": 0.42,    # transistor width, the model's minimum
+    "difftap.3": 0.27,    # diff and tap spacing
+    "difftap.8": 0.18,    # nwell enclosure of p+ diff
+    "difftap.10": 0.18,   # nwell enclosure of n+ tap
+    "poly.1a": 0.15,      # poly width, the model's minimum length
+    "poly.2": 0.21,       # poly spacing
+    "poly.4": 0.075,      # poly spacing to diff
+    "poly.5": 0.055,      # poly spacing to tap
+    "poly.7": 0.25,       # diff extension beyond a gate
+    "poly.8": 0.13,       # poly extension beyond a gate
+    "licon.1": 0.17,      # licon size
+    "licon.2": 0.17,      # licon spacing
+    "licon.5a": 0.04,     # diff enclosure of licon
+    "licon.5c": 0.06,     # diff enclosure of licon, one direction
+    "licon.7": 0.12,      # tap enclosure of licon, one direction
+    "licon.8": 0.05,      # poly enclosure of licon
+    "licon.8a": 0.08,     # poly enclosure of licon, one direction
+    "licon.11": 0.055,    # diff licon spacing to gate
+    "licon.14": 0.19,     # poly licon spacing to diff
+    "npc.1": 0.27,        # npc width
+    "npc.enclosure": 0.1, # npc enclosure of poly licon
+    "li.1": 0.17,         # li width
+    "li.3": 0.17,         # li spacing
+    "li.5": 0.08,         # li enclosure of licon, one direction
+    "ct.1": 0.17,         # mcon size
+    "ct.2": 0.19,         # mcon spacing
+    "m1.1": 0.14,         # met1 width
+    "m1.2": 0.14,         # met1 spacing
+    "m1.4": 0.03,         # met1 enclosure of mcon
+    "m1.5": 0.06,         # met1 enclosure of mcon, one direction
+    "nsd.5a": 0.125,      # implant enclosure of diff and tap
+    "nsd.1": 0.38,        # implant width
+    "nwell.1": 0.84,      # nwell width
+}
+
+MOS_DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+}
+
+
+class KitError(RuntimeError):
+    """The requested process kit is not installed here."""
+
+
+def dbu(value_um):
+    """Turn a length in um into database units, refusing an off-grid value."""
+    units = round(value_um / DBU_UM)
+    grid = round(GRID_UM / DBU_UM)
+    if abs(units * DBU_UM - value_um) > 1e-9 or units % grid:
+        raise ValueError(f"{value_um} um is not on the {GRID_UM} um grid")
+    return units
+
+
+def snap_down(value_um):
+    """Round a length in um down onto the grid, in database units."""
+    grid = round(GRID_UM / DBU_UM)
+    return int(round(value_um / DBU_UM, 6) // grid) * grid
+
+
+def rule(name):
+    """One rule value in database units."""
+    return dbu(RULES[name])
+
+
+def kit_path(kit=None):
+    """The kit's folder under PDK_ROOT, refusing a kit that is not installed."""
+    kit = kit or os.environ.get("PDK", KIT)
+    if kit != KIT:
+        raise KitError(f"kit '{kit}' is not supported; wadtile draws for {KIT} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"kit '{kit}' was not found under PDK_ROOT ({root})")
+    return path
