@@ -64,9 +64,9 @@ class LoneRing:
 
 CELLS = (
     RingedMos(MosFinger("nfet", 1.0, 0.15, 4, contact_columns=2)),
-    RingedMos(MosFinger("nfet", 2.0, 1.0, 2)),
+    RingedMos(MosFinger("nfet", 2.0, 1.0, 2, contact_columns=2)),
     RingedMos(MosFinger("pfet", 1.0, 0.15, 4, contact_columns=2)),
-    RingedMos(MosFinger("pfet", 2.0, 1.0, 2)),
+    RingedMos(MosFinger("pfet", 2.0, 1.0, 2, contact_columns=2)),
     LoneRing(GuardRing("ptap", 3.0, 2.0)),
     LoneRing(GuardRing("ntap", 3.0, 2.0)),
 )

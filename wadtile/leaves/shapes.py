@@ -24,7 +24,8 @@ def contact_row(low, high, size, space, enclosure):
 def label(cell, text, box, layer="met1"):
     """Label a pin on a metal box: a text on the label layer and a pin shape."""
     layout = cell.layout()
-    centre = box.center()
+    grid = tech.dbu(tech.GRID_UM)
+    centre = db.Point(box.center().x // grid * grid, box.center().y // grid * grid)
     cell.shapes(layout.layer(*tech.LAYERS[f"{layer}_label"])).insert(db.Text(text, centre.x, centre.y))
     cell.shapes(layout.layer(*tech.LAYERS[f"{layer}_pin"])).insert(box)
     cell.shapes(layout.layer(*tech.LAYERS[f"{layer}_pin"])).insert(db.Text(text, centre.x, centre.y))

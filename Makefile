@@ -1,0 +1,45 @@
+# Wadtile: build every view from source, test and sign off
+
+BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/library.toml signoff/interpolator.toml
+
+.PHONY: all views test pytest signoff mc40 clean
+
+all: views
+
+# Make a venv that sees the kit tools' Python packages and adds the project's
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+views: $(VENV)/installed
+	$(PYTHON) -m wadtile.build build
+
+test: pytest signoff
+
+pytest: views
+	$(PYTHON) -m pytest -v
+
+# Run every configuration whole, print each verdict, then the pending list
+signoff: views
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
+		code=$$?; \
+		cat build/$$(basename $$config .toml).signoff.txt; \
+		echo "verdict of $$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.txt) (exit $$code)"; \
+		[ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+mc40: views
+	signoff run signoff/interpolator_mc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+# Wadtile
+
+Wadtile is a Python layout library for SKY130. It is an array compiler: each
+tiled structure is written once as a placement description, and from that
+description the tiler writes GDS and the netlister writes SPICE. Its first
+client block is a ramp-based 7-bit phase interpolator at 1.8 V. The library
+guide is `doc/library.rst`, and the project's design review is
+`doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine of the project's kind, run these two commands from the
+project's root.
+
+    make
+    make test
+
+`make` makes a Python venv in `build/venv` that sees the system's `klayout`
+and `numpy`, installs the project and `pytest` into it, and builds every GDS
+and SPICE view into `build/gds` and `build/spice`. `make test` runs the
+pytest suite, then `signoff run` on each configuration, and prints each
+verdict and the pending list `signoff/pending`. `.ci/run` does the same from
+a clean build.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at every corner |
+| KLayout's Python module `klayout.db` | the leaf generators and the build |
+| Magic, Netgen, ngspice, KLayout | run by `signoff` |
+| the sky130A kit under `PDK_ROOT` | rules, models and decks |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run
+that ends `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, which
+is the list of everything not met or not built yet.
+
+No named package was replaced by another: every Python package the project
+imports was served under its own name.
+
+## Configurations
+
+| configuration | what it signs off | run by |
+|---|---|---|
+| `signoff/library.toml` | every library cell, with the leaf benches | `make test` |
+| `signoff/interpolator.toml` | the interpolator, with `codes`, `ramp` and `mismatch` | `make test` |
+| `signoff/interpolator_mc.toml` | the interpolator's 40-run Monte Carlo | `make mc40` |
+
+The limits files `signoff/*.limits.toml` are locked and copied unchanged.
