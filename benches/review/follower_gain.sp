@@ -1,12 +1,15 @@
 Source follower gain on the ramp, NMOS in substrate against PMOS in own well
 *
-* Study deck for finding R15 of the design review table. Four followers share
-* one gate source VIN, which is swept over the range that VCTRL may take. The
-* NMOS followers have their body at VSS, the PMOS followers have their n-well
-* tied to their source. Each is biased by an ideal current source, at tt and
-* 27 C. The deck prints dVout/dVin at three gate levels, the output levels at
-* the trough and peak of a 200 mV triangle centred on 0.9 V, and the swing that
-* this triangle gives at the output.
+* Study deck for finding R15 of the design review table. Five followers of
+* 20 um width share one gate source VIN, which is swept over the range that
+* VCTRL may take. The NMOS followers have their body at VSS, the PMOS followers
+* have their n-well tied to their source. Each is biased by an ideal current
+* source, at tt and 27 C. The deck prints dVout/dVin at three gate levels, the
+* output at the trough and peak of a 200 mV triangle centred on 0.9 V, and the
+* swing that this triangle gives at the output.
+*
+* The ideal sources let an output go below VSS or above VDD. Read the printed
+* levels for headroom before you read a gain.
 *
 * Run from this folder, one thread, batch mode:
 *     cd benches/review && OMP_NUM_THREADS=1 ngspice -b follower_gain.sp
@@ -23,16 +26,18 @@ VDD vdd 0 1.8
 VIN vin 0 0.9
 
 * NMOS followers, body at VSS
-XNS vdd vin nmos_short 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
-INS nmos_short 0 {ibias}
-XNL vdd vin nmos_long 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5
-INL nmos_long 0 {ibias}
+XN150 vdd vin nmos_150n 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+IN150 nmos_150n 0 {ibias}
+XN500 vdd vin nmos_500n 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5
+IN500 nmos_500n 0 {ibias}
 
 * PMOS followers, n-well tied to the source
-XPS 0 vin pmos_short pmos_short sky130_fd_pr__pfet_01v8 w=20 l=0.15
-IPS vdd pmos_short {ibias}
-XPL 0 vin pmos_long pmos_long sky130_fd_pr__pfet_01v8 w=20 l=0.5
-IPL vdd pmos_long {ibias}
+XP150 0 vin pmos_150n pmos_150n sky130_fd_pr__pfet_01v8 w=20 l=0.15
+IP150 vdd pmos_150n {ibias}
+XP180 0 vin pmos_180n pmos_180n sky130_fd_pr__pfet_01v8 w=20 l=0.18
+IP180 vdd pmos_180n {ibias}
+XP500 0 vin pmos_500n pmos_500n sky130_fd_pr__pfet_01v8 w=20 l=0.5
+IP500 vdd pmos_500n {ibias}
 
 .control
 foreach current 5u 10u 40u
@@ -41,7 +46,7 @@ foreach current 5u 10u 40u
   reset
   dc VIN 0.6 1.2 1m
 
-  foreach follower nmos_short nmos_long pmos_short pmos_long
+  foreach follower nmos_150n nmos_500n pmos_150n pmos_180n pmos_500n
     let gain = deriv(v($follower))
     meas dc gain_0p7 find gain at=0.7
     meas dc gain_0p9 find gain at=0.9

@@ -1,0 +1,252 @@
+Design review table
+===================
+
+This table keeps the project's design review of the interpolator, one row
+per finding. Rows R1 to R11 are the findings of "Design review of the
+architecture", whose fixes are in "Wadtile architecture". Rows R12 to R17 are
+the six cases of issue 6. Their fixes are rules that the interpolator's
+blocks must follow, stated in its design description
+(``designs/interpolator/README.rst``), section "Rules carried from the design
+reviews". Row R18 is a finding of the library's own leaf bench.
+
+Each row names the test or run that must judge its fix. The rows of R12 to
+R17 are the project's own rows in ``signoff/interpolator.toml``, and each
+stands on ``signoff/pending`` until its bench is built. No interpolator
+block is built yet, so none of these tests has run, and the status column
+says what exists. When a test runs, you record the run that made its figure
+in the status column.
+
+When you change the architecture, your change gets the same review before
+work starts, and its findings are added here as new rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 7 23 18 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1. A quadrant change moves the ramp centre
+     - A code step across a quadrant boundary keeps CLK_SEL high or low for
+       an extra 500 ps, so the triangle shifts by up to 100 mV and one
+       comparator stops firing. The DC servo needs at least 78 ns to bring
+       it back, far longer than a dwell.
+     - High
+     - D[6:0] is retimed to the phases, and RAMP is held with both currents
+       steered to the dump node until the first rising edge of the new
+       CLK_SEL ("Wadtile architecture", Signal path, step 4). R16 changes
+       how RAMP is held.
+     - ``codes`` at every corner, steps 31 to 32, 63 to 64 and 95 to 96,
+       with the settling figure printed before each boundary code. Not run
+       yet.
+     - Fix in the plan. Bench not built.
+   * - R2. Consecutive OUT edges take different logic paths
+     - With one divider and one XOR, alternate OUT rising edges pass
+       through different gates. A transient of the kit's cells put 42 to
+       55 ps between them, and the XOR's rise and fall difference alone
+       puts the duty cycle near 46 %.
+     - High
+     - Two output slices of opposite parity with the XOR pins swapped,
+       blended by equal tied inverters, and a duty servo that trims
+       comparator B (Signal path, steps 7 and 8).
+     - ``codes`` measures two consecutive OUT edges per code, so
+       ``dnl_lsb``, ``inl_lsb`` and ``duty_pct`` judge both parities. Not
+       run yet.
+     - Fix in the plan. Bench not built.
+   * - R3. The delay reference was ambiguous
+     - Measured from the nearest CLK_P edge, d(63) = 1234 ps reads as
+       234 ps, and a correct design fails ``resolution`` with a step of
+       -516 ps.
+     - High
+     - The delay is taken from the CLK_P edge on which I rises, I is
+       labelled in the top cell, delays are unwrapped on 2 ns and each
+       dwell is a multiple of 4 ns (Verification, Benches).
+     - Unit tests of ``benches/crossings.py``, one case per wrap and per
+       parity, and ``delay_agreement`` in ``codes``. Not run yet.
+     - Fix in the plan. Tests not written.
+   * - R4. Comparator gates on RAMP make the step depend on the code
+     - For k above 16, B's input device turns on during the rising ramp and
+       draws charge from the integrator at a code-dependent time. Test
+       comparators moved d(31) - d(0) by 7 to 21 ps, and their gate
+       capacitance drifts against the CBIAS plates over the corners.
+     - High
+     - A saturated source follower on RAMP and an identical one on each DAC
+       level, with parasitics matched kind by kind between RAMP and the
+       CBIAS plates (Signal path, step 5, and Ramp-rate tracking).
+     - ``codes`` prints d(31) - d(0) at every corner, and the ``dnl`` row.
+       Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R5. The comparators cannot recover at the extreme codes
+     - At k = 0 comparator A has 50 mV of overdrive and 500 ps before it
+       must fire again. Test comparators changed their delay by 40 to
+       136 ps between k = 0 and 31, a boundary DNL near -2.5 LSB.
+     - High
+     - The first stage is clamped, or reset in the half period in which it
+       must not fire, and the delay change is budgeted at 1 ps (Signal
+       path, step 6, and Error budget).
+     - Comparator bench at codes 0, 16 and 31 at every corner, then
+       ``codes``. Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R6. The ramp bias could not settle within the benches
+     - The old bias filter's bypass alone lasted about 0.5 us, so ``ramp``
+       judged the swing while it still moved between 142 and 258 mV from
+       period to period.
+     - High
+     - CBIAS in eight slices switched 4 counter states apart, a 10 ns
+       filter without bypass, settling to 0.1 % within 0.4 us, and a
+       settling figure printed by every bench (Ramp-rate tracking).
+     - ``ramp`` at every corner with its settling figure, and a start-up
+       test of the ramp core. Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R7. Counter load skews one phase
+     - A divide-by-32 counter clocked from I adds about 2.8 fF to I and
+       delays it by 10 to 15 ps, up to 0.95 LSB of DNL on steps 31 to 32
+       and 127 to 0.
+     - High
+     - The counter has its own buffer, and an identical buffer with the
+       same drawn wire hangs on each other phase (Signal path, step 2).
+     - Phase skew of the four CLK_SEL edges at every corner in the divider
+       bench, then ``codes``. Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R8. The switched CBIAS plates couple into RAMP
+     - Adjacent met4 covers leave about 3.4 fF between CBIAS and C, so each
+       0.8 V plate step moves RAMP, about 1.7 LSB in total and 1.4 % of
+       duty.
+     - High
+     - VSS met4 shields between covers of different nets, no net over
+       another net's units, and the eight-slice split. Coupling stays below
+       0.06 fF (MIM bank).
+     - MIM bank coupling check on the extracted bank, failing above
+       0.06 fF, with its own tests. Not run yet.
+     - Fix in the plan. Check not built.
+   * - R9. Three planted faults could pass or only crash
+     - A ladder short far from the DAC window moves DNL by only 0.12 LSB
+       and can pass LVS. A ring check that reads the description's ring
+       field loses its expectation with the ring. With the V2I switch open
+       there are no crossings, so a swing taken from crossings crashes.
+     - Medium
+     - Both ladder faults short the segment between V(10) and V(11), the
+       ring check finds matched arrays from the pattern, ``ring_deleted``
+       patches only the tiler, and the swing is the maximum minus the
+       minimum over a fixed window (Own layout check, and Faults).
+     - The six ``[[fault]]`` entries, each added with its part. The ring
+       part is judged by the ring check of the placement issue. Not run
+       yet.
+     - Fix in the plan. Faults and ring check not built.
+   * - R10. The dump node could not hold its current
+     - A class-A hold inside 35 uA leaves 65 uA of the 100 uA unheld, so
+       the node slews to a rail, the source restarts from triode and the
+       swing reads 223 to 236 mV.
+     - Medium
+     - A class-AB hold rated for 100 uA or at least 2.5 pF, within 20 mV
+       of VCTRL (Replica bias, DC servo and dump node). R14 adds a DC hold.
+     - The dump node voltage printed by ``ramp`` at every corner. Not run
+       yet.
+     - Fix in the plan. Bench not built.
+   * - R11. The Monte Carlo row did not fit CI
+     - 40 samples of the extracted block in the CI configuration take 267
+       to 533 core-minutes, 57 to 91 minutes on eight cores.
+     - High
+     - An 8-sample stretch row at tt_hot in CI, the 40-run row in the
+       locked Monte Carlo configuration run by ``make mc40``, and a
+       recomputed run-time table (Verification, Run time).
+     - ``mismatch`` with 8 samples in CI, and the CI run time that
+       ``.ci/run`` prints against the plan's table. Not run yet. The runs
+       that R12 to R17 add are not in that table yet.
+     - Fix in the plan. Bench not built.
+   * - R12. A step down across a quadrant boundary drops an OUT cycle
+       (issue 6, case 1)
+     - At the step from code 32 to 31, I rises 500 ps before Q's trough, so
+       the hold waits for I's next rise. OUT rises 3984 ps after its
+       previous edge where 1984 ps is due, and ``codes`` only steps up, so
+       it cannot see this.
+     - High
+     - For a step back by one quadrant, RAMP freezes at mid-fall on the new
+       phase's rising edge and resumes 500 ps later under the new phase.
+     - Row ``down_step_dnl``: ``codes`` with the steps 32 to 31 and 0 to
+       127 added, judged on the OUT interval across each step. Not run yet.
+     - Rule in the design description. Bench not built.
+   * - R13. The duty servo can lock with comparator B dead (case 2)
+     - From power-up with OUT static, the servo drives B's threshold to a
+       trim limit. Past 53 mV down at code 31, or 50 mV up at code 0, B
+       never fires and OUT runs at 250 MHz with 50 % duty, which the servo
+       accepts.
+     - High
+     - Limit the trim so that B's threshold, offset included, stays inside
+       the triangle with working overdrive at every code.
+     - Rows ``startup_period`` and ``startup_duty``: start-up runs at codes
+       0 and 31 from both trim limits at every corner. Not run yet.
+     - Rule in the design description. Bench not built.
+   * - R14. A dump node held only by a capacitor drifts to a rail (case 3)
+     - The servo balances charge on RAMP, not on the dump node. A 2 ps
+       CLK_SEL asymmetry leaves 0.4 uA net on the node, 0.16 V/us on
+       2.5 pF, and the 100 uA half-period ripple on 2.5 pF already spans
+       the whole 20 mV either side of VCTRL.
+     - High
+     - A DC hold in both options. With the capacitor, a small amplifier
+       keeps the node's average at VCTRL and can supply several uA.
+     - Row ``dump_node``: the dump node against VCTRL in a ramp-core bench
+       with CLK_SEL at 50.1 % duty, and printed by ``ramp`` at every
+       corner. Not run yet.
+     - Rule in the design description. Bench not built.
+   * - R15. The swing is measured before the followers (case 4)
+     - The ``ramp_swing`` row holds the swing at the comparator input, but
+       ``ramp`` takes it on RAMP, ahead of followers with a gain below one.
+       The study deck ``benches/review/follower_gain.sp`` (tt, 27 C, 10 uA,
+       W = 20 um, gate at 0.9 V) gave an NMOS gain of 0.832 at
+       L = 0.5 um and 0.870 at L = 0.15 um, so 200 mV on RAMP arrives as
+       166 and 174 mV. PMOS followers in their own well gave 0.995, 0.957
+       and 0.889 at L = 0.5, 0.18 and 0.15 um, but the two longer ones sit
+       at 2.02 and 1.75 V at the 1.0 V peak.
+     - Medium
+     - Measure ``swing_mv`` at the ramp input of both comparators and print
+       each. Size the followers and the ramp together so that this swing
+       meets the row.
+     - The locked row ``ramp_swing``: ``ramp`` at every corner with both
+       prints. The study deck was run at one corner only.
+     - Rule in the design description. Study run, bench not built.
+   * - R16. The fixed trough tap shifts the phase after a quadrant change
+       (case 5)
+     - With 5 mV of DC servo offset the triangle's own trough sits at
+       VCTRL - 95 mV, the hold pulls RAMP to VCTRL - 100 mV, and crossings
+       after the release come 25 ps (1.6 LSB) late until the servo
+       recovers. A 0.5 % slope error alone moves the trough by 0.5 mV, a
+       further 0.16 LSB that the error budget does not hold.
+     - High
+     - For an upward step the hold starts at the old trough and RAMP floats
+       on C at its own level. The DC servo's averaging RC is disconnected
+       during any hold.
+     - Row ``servo_offset_dnl``: the ``codes`` boundary steps run again with
+       5 mV of either sign planted at the DC servo's input. Not run yet.
+     - Rule in the design description. Bench not built.
+   * - R17. A code can be captured half changed (case 6)
+     - The plan gives D no setup or hold time. From 31 to 32 six bits
+       change and a mixed capture gives 63 or 0, about 31 LSB off for a
+       cycle. From 63 to 64 and 127 to 0 all seven bits change and the
+       error can reach 64 LSB.
+     - High
+     - Setup and hold of D to every CLK_P rising edge, and all seven bits
+       captured on one such edge before retiming. The datasheet states
+       both times.
+     - Row ``code_capture``: ``codes`` with D changed at the setup limit and
+       at the hold limit, judged on the first OUT interval after each
+       change. Not run yet.
+     - Rule in the design description. Bench not built.
+   * - R18. Extracted contacts lower a MOS cell's current (library)
+     - Magic gives each licon 185 ohm on n+ and 585 ohm on p+ diffusion, on
+       top of the source and drain resistance that the kit's model already
+       holds. With one licon column the long pfet cell carried 3.3 % less
+       current than the plain device in triode at ff_cold, and at full
+       drive the short cells carry about 7 % less.
+     - Medium
+     - Every listed MOS cell has two licon columns in each source and drain
+       region. The loss at full drive stays, and a switch that must carry
+       its full-drive current is sized on the extracted netlist.
+     - The leaf bench rows of ``signoff/library.toml``, within 3 % at the
+       ``sat`` and ``lin`` points, with ``full`` printed as stretch rows.
+       Run by ``signoff run signoff/library.toml`` on this change.
+     - Met at ``sat`` and ``lin``. Stretch rows at ``full`` missed by the
+       short cells, worst 0.930.
