@@ -5,9 +5,8 @@ This table keeps the project's design review of the interpolator, one row
 per finding. Rows R1 to R11 are the findings of "Design review of the
 architecture", whose fixes are in "Wadtile architecture". Rows R12 to R17 are
 the six cases of issue 6. Their fixes are rules that the interpolator's
-blocks must follow, stated in its design description
-(``designs/interpolator/README.rst``), section "Rules carried from the design
-reviews". Row R18 is a finding of the library's own leaf bench.
+blocks must follow, stated in its design description "Ramp phase interpolator", section "Rules
+carried from the design reviews". Row R18 is a finding of the library's own leaf bench.
 
 Each row names the test or run that must judge its fix. The rows of R12 to
 R17 are the project's own rows in ``signoff/interpolator.toml``, and each

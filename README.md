@@ -3,9 +3,10 @@
 Wadtile is a Python layout library for SKY130. It is an array compiler: each
 tiled structure is written once as a placement description, and from that
 description the tiler writes GDS and the netlister writes SPICE. Its first
-client block is a ramp-based 7-bit phase interpolator at 1.8 V. The library
-guide is `doc/library.rst`, and the project's design review is
-`doc/design_review.rst`.
+client block is a ramp-based 7-bit phase interpolator at 1.8 V. The
+"Wadtile library guide" and the "Design review table" are in `doc/`, and the
+interpolator's design description "Ramp phase interpolator" is in
+`designs/interpolator/`.
 
 ## Set-up
 
