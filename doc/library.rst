@@ -85,7 +85,7 @@ enclose them by 0.12 um in one direction (licon.7). Pin B is labelled on the
 bottom side of the met1 loop.
 
 A ringed MOS cell, ``RingedMos``, puts the finger leaf inside the ring of
-its body, a ``ptap`` ring for an nfet and an ``ntap`` ring for a pfet, 0.3 um
+its body, a ``ptap`` ring for an nfet and an ``ntap`` ring for a pfet, 0.27 um
 clear of everything the leaf draws on diff, poly, li1 and met1.
 
 Netlister
@@ -122,26 +122,26 @@ change, with signoff 1.6c.
      - nfet_01v8
      - 1 x 4, 0.15
      - 2
-     - 19.3
+     - 18.7
      - 3.2
    * - ``nfet_w2_l1_f2_c2_ringed``
      - nfet_01v8
      - 2 x 2, 1
      - 2
-     - 25.6
+     - 25.0
      - 3.3
    * - ``pfet_w1_l0p15_f4_c2_ringed``
      - pfet_01v8
      - 1 x 4, 0.15
      - 2
-     - 20.3
+     - 19.7
      - 6.9
    * - ``pfet_w2_l1_f2_c2_ringed``
      - pfet_01v8
      - 2 x 2, 1
      - 2
-     - 26.7
-     - 8.0
+     - 26.1
+     - 7.9
    * - ``ptap_ring_3x2``
      - p+ ring, inner 3 x 2
      -

@@ -12,8 +12,17 @@ from wadtile import netlist, tech
 from wadtile.leaves.mos import MosFinger
 from wadtile.leaves.ring import GuardRing
 
-RING_CLEARANCE = 0.30
 RING_OF = {"nfet": "ptap", "pfet": "ntap"}
+
+
+def ring_clearance():
+    """Gap from the leaf's diff, poly, li1 and met1 to its ring, in database units.
+
+    The tap must clear the diffusion by its own spacing and by two implant
+    enclosures, so that the leaf's implant and the ring's do not overlap.
+    """
+    rule = tech.rule
+    return max(rule("difftap.3"), 2 * rule("nsd.5a"), rule("poly.5"), rule("li.3"), rule("m1.2"))
 
 
 @dataclass(frozen=True)
@@ -32,7 +41,7 @@ class RingedMos:
 
     def draw(self, cell):
         drawn = self.mos.draw(cell)
-        clearance = tech.dbu(RING_CLEARANCE)
+        clearance = ring_clearance()
         inner = drawn.enlarged(clearance, clearance)
         ring = GuardRing(RING_OF[self.mos.kind], inner.width() * tech.DBU_UM, inner.height() * tech.DBU_UM)
         ring.draw(cell, (inner.left, inner.bottom))

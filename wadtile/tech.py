@@ -31,40 +31,31 @@ LAYERS = {
 
 # Rules by their names in the kit's design rule manual, in um
 RULES = {
-    "difftap.1": 0.15,    # diff and tap width
     "difftap.2": 0.42,    # transistor width, the model's minimum
     "difftap.3": 0.27,    # diff and tap spacing
     "difftap.8": 0.18,    # nwell enclosure of p+ diff
     "difftap.10": 0.18,   # nwell enclosure of n+ tap
     "poly.1a": 0.15,      # poly width, the model's minimum length
-    "poly.2": 0.21,       # poly spacing
-    "poly.4": 0.075,      # poly spacing to diff
     "poly.5": 0.055,      # poly spacing to tap
     "poly.7": 0.25,       # diff extension beyond a gate
     "poly.8": 0.13,       # poly extension beyond a gate
     "licon.1": 0.17,      # licon size
     "licon.2": 0.17,      # licon spacing
-    "licon.5a": 0.04,     # diff enclosure of licon
     "licon.5c": 0.06,     # diff enclosure of licon, one direction
-    "licon.7": 0.12,      # tap enclosure of licon, one direction
     "licon.8": 0.05,      # poly enclosure of licon
     "licon.8a": 0.08,     # poly enclosure of licon, one direction
     "licon.11": 0.055,    # diff licon spacing to gate
-    "licon.14": 0.19,     # poly licon spacing to diff
-    "npc.1": 0.27,        # npc width
-    "npc.enclosure": 0.1, # npc enclosure of poly licon
-    "li.1": 0.17,         # li width
+    "licon.15": 0.1,      # npc enclosure of poly licon
     "li.3": 0.17,         # li spacing
     "li.5": 0.08,         # li enclosure of licon, one direction
+    "li.6": 0.0561,       # li area, in um2
     "ct.1": 0.17,         # mcon size
     "ct.2": 0.19,         # mcon spacing
-    "m1.1": 0.14,         # met1 width
     "m1.2": 0.14,         # met1 spacing
     "m1.4": 0.03,         # met1 enclosure of mcon
     "m1.5": 0.06,         # met1 enclosure of mcon, one direction
     "nsd.5a": 0.125,      # implant enclosure of diff and tap
-    "nsd.1": 0.38,        # implant width
-    "nwell.1": 0.84,      # nwell width
+    "nsd.2": 0.38,        # implant spacing
 }
 
 MOS_DEVICES = {
@@ -86,10 +77,10 @@ def dbu(value_um):
     return units
 
 
-def snap_down(value_um):
-    """Round a length in um down onto the grid, in database units."""
+def snap_up(value_um):
+    """Round a length in um up onto the grid, in database units."""
     grid = round(GRID_UM / DBU_UM)
-    return int(round(value_um / DBU_UM, 6) // grid) * grid
+    return int(-(-round(value_um / DBU_UM, 6) // grid) * grid)
 
 
 def rule(name):

@@ -16,6 +16,11 @@ from wadtile.leaves.shapes import contact_row, label, size_name
 BUS_WIDTH = 0.30
 
 
+def least_li_length():
+    """Length of a li1 strip one contact wide that meets the li area rule, with a grid to spare."""
+    return tech.snap_up(tech.RULES["li.6"] / tech.RULES["licon.1"]) + tech.dbu(tech.GRID_UM)
+
+
 @dataclass(frozen=True)
 class MosFinger:
     """Parameters of one MOS finger leaf, in um."""
@@ -69,7 +74,7 @@ class MosFinger:
         gap = rule("licon.11")
         span = self.contact_columns * contact + (self.contact_columns - 1) * rule("licon.2")
         inner = 2 * gap + span
-        end = gap + span + rule("licon.5c")
+        end = max(gap + span + rule("licon.5c"), rule("poly.7"))
         pitch = length + inner
         right = 2 * end + self.fingers * length + (self.fingers - 1) * inner
         gates = [end + index * pitch for index in range(self.fingers)]
@@ -86,7 +91,7 @@ class MosFinger:
         licon_rows = contact_row(0, width, contact, rule("licon.2"), rule("licon.5c"))
         li_bottom = licon_rows[0] - rule("li.5")
         li_top = licon_rows[-1] + contact + rule("li.5")
-        li_bottom, li_top = _stretch(li_bottom, li_top, tech.dbu(0.35))
+        li_bottom, li_top = _stretch(li_bottom, li_top, least_li_length())
         mcon_rows = contact_row(li_bottom, li_top, rule("ct.1"), rule("ct.2"), 0)
         strip_bottom = mcon_rows[0] - rule("m1.5")
         strip_top = mcon_rows[-1] + rule("ct.1") + rule("m1.5")
@@ -129,10 +134,10 @@ class MosFinger:
         for left in poly_columns:
             shapes("licon").insert(db.Box(left, pc_bottom, left + contact, pc_bottom + contact))
         npc = db.Box(poly_columns[0], pc_bottom, poly_columns[-1] + contact, pc_bottom + contact)
-        npc = npc.enlarged(rule("npc.enclosure"), rule("npc.enclosure"))
+        npc = npc.enlarged(rule("licon.15"), rule("licon.15"))
         shapes("npc").insert(npc)
         gate_li_left, gate_li_right = _stretch(poly_columns[0] - rule("li.5"),
-                                               poly_columns[-1] + contact + rule("li.5"), tech.dbu(0.35))
+                                               poly_columns[-1] + contact + rule("li.5"), least_li_length())
         shapes("li").insert(db.Box(gate_li_left, pc_bottom, gate_li_right, pc_bottom + contact))
         gate_mcons = contact_row(gate_li_left, gate_li_right, rule("ct.1"), rule("ct.2"), 0)
         for left in gate_mcons:

@@ -23,8 +23,8 @@ def ring_width():
 
 
 def least_inner():
-    """Smallest inner side, set by the implant's own width and spacing rule."""
-    return 2 * tech.rule("nsd.5a") + tech.rule("nsd.1")
+    """Smallest inner side, at which the implant's hole still meets its spacing rule."""
+    return 2 * tech.rule("nsd.5a") + tech.rule("nsd.2")
 
 
 @dataclass(frozen=True)
