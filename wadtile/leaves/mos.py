@@ -63,9 +63,13 @@ class MosFinger:
         guard ring keeps its clearance from.
         """
         layout = cell.layout()
+        drawn = db.Box()
 
-        def shapes(name):
-            return cell.shapes(layout.layer(*tech.LAYERS[name]))
+        def put(name, box):
+            nonlocal drawn
+            cell.shapes(layout.layer(*tech.LAYERS[name])).insert(box)
+            if name in ("diff", "poly", "li", "met1"):
+                drawn += box
 
         rule = tech.rule
         width = tech.dbu(self.width)
@@ -81,11 +85,11 @@ class MosFinger:
 
         # draw diffusion and its implant
         diffusion = db.Box(0, 0, right, width)
-        shapes("diff").insert(diffusion)
+        put("diff", diffusion)
         implant = "nsdm" if self.kind == "nfet" else "psdm"
-        shapes(implant).insert(diffusion.enlarged(rule("nsd.5a"), rule("nsd.5a")))
+        put(implant, diffusion.enlarged(rule("nsd.5a"), rule("nsd.5a")))
         if self.kind == "pfet":
-            shapes("nwell").insert(diffusion.enlarged(rule("difftap.8"), rule("difftap.8")))
+            put("nwell", diffusion.enlarged(rule("difftap.8"), rule("difftap.8")))
 
         # contact every source and drain region
         licon_rows = contact_row(0, width, contact, rule("licon.2"), rule("licon.5c"))
@@ -104,56 +108,53 @@ class MosFinger:
             for column in range(self.contact_columns):
                 column_left = left + column * (contact + rule("licon.2"))
                 for row in licon_rows:
-                    shapes("licon").insert(db.Box(column_left, row, column_left + contact, row + contact))
-            shapes("li").insert(db.Box(left, li_bottom, left + span, li_top))
+                    put("licon", db.Box(column_left, row, column_left + contact, row + contact))
+            put("li", db.Box(left, li_bottom, left + span, li_top))
             mcon_left = left + (span - rule("ct.1")) // 2
             for row in mcon_rows:
-                shapes("mcon").insert(db.Box(mcon_left, row, mcon_left + rule("ct.1"), row + rule("ct.1")))
+                put("mcon", db.Box(mcon_left, row, mcon_left + rule("ct.1"), row + rule("ct.1")))
             strip_left = mcon_left - rule("m1.4")
             strip_right = mcon_left + rule("ct.1") + rule("m1.4")
             if index % 2 == 0:
-                shapes("met1").insert(db.Box(strip_left, source_bus.bottom, strip_right, strip_top))
+                put("met1", db.Box(strip_left, source_bus.bottom, strip_right, strip_top))
                 source_x += [strip_left, strip_right]
             else:
-                shapes("met1").insert(db.Box(strip_left, strip_bottom, strip_right, drain_bus.top))
+                put("met1", db.Box(strip_left, strip_bottom, strip_right, drain_bus.top))
                 drain_x += [strip_left, strip_right]
         source_bus = db.Box(min(source_x), source_bus.bottom, max(source_x), source_bus.top)
         drain_bus = db.Box(min(drain_x), drain_bus.bottom, max(drain_x), drain_bus.top)
-        shapes("met1").insert(source_bus)
-        shapes("met1").insert(drain_bus)
+        put("met1", source_bus)
+        put("met1", drain_bus)
 
         # join the gates on a contacted poly bar under the source bus
         gate_bus_top = source_bus.bottom - rule("m1.2")
         pc_bottom = gate_bus_top - rule("m1.5") - contact
         bar_left, bar_right = _stretch(gates[0], gates[-1] + length, contact + 2 * rule("licon.8a"))
         bar = db.Box(bar_left, pc_bottom - rule("licon.8"), bar_right, pc_bottom + contact + rule("licon.8"))
-        shapes("poly").insert(bar)
+        put("poly", bar)
         for gate in gates:
-            shapes("poly").insert(db.Box(gate, bar.bottom, gate + length, width + rule("poly.8")))
+            put("poly", db.Box(gate, bar.bottom, gate + length, width + rule("poly.8")))
         poly_columns = contact_row(bar_left, bar_right, contact, rule("licon.2"), rule("licon.8a"))
         for left in poly_columns:
-            shapes("licon").insert(db.Box(left, pc_bottom, left + contact, pc_bottom + contact))
+            put("licon", db.Box(left, pc_bottom, left + contact, pc_bottom + contact))
         npc = db.Box(poly_columns[0], pc_bottom, poly_columns[-1] + contact, pc_bottom + contact)
         npc = npc.enlarged(rule("licon.15"), rule("licon.15"))
-        shapes("npc").insert(npc)
+        put("npc", npc)
         gate_li_left, gate_li_right = _stretch(poly_columns[0] - rule("li.5"),
                                                poly_columns[-1] + contact + rule("li.5"), least_li_length())
-        shapes("li").insert(db.Box(gate_li_left, pc_bottom, gate_li_right, pc_bottom + contact))
+        put("li", db.Box(gate_li_left, pc_bottom, gate_li_right, pc_bottom + contact))
         gate_mcons = contact_row(gate_li_left, gate_li_right, rule("ct.1"), rule("ct.2"), 0)
         for left in gate_mcons:
-            shapes("mcon").insert(db.Box(left, pc_bottom, left + rule("ct.1"), pc_bottom + rule("ct.1")))
+            put("mcon", db.Box(left, pc_bottom, left + rule("ct.1"), pc_bottom + rule("ct.1")))
         gate_bus = db.Box(gate_mcons[0] - rule("m1.5"), pc_bottom - rule("m1.5"),
                           gate_mcons[-1] + rule("ct.1") + rule("m1.5"), gate_bus_top)
-        shapes("met1").insert(gate_bus)
+        put("met1", gate_bus)
 
         # label the pins
         label(cell, "D", drain_bus)
         label(cell, "S", source_bus)
         label(cell, "G", gate_bus)
 
-        drawn = db.Box()
-        for name in ("diff", "poly", "li", "met1"):
-            drawn += cell.bbox_per_layer(layout.layer(*tech.LAYERS[name]))
         return drawn
 
 
