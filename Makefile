@@ -28,10 +28,11 @@ signoff: views
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
+		log=build/$$(basename $$config .toml).signoff.txt; \
+		signoff run $$config > $$log 2>&1; \
 		code=$$?; \
-		cat build/$$(basename $$config .toml).signoff.txt; \
-		echo "verdict of $$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.txt) (exit $$code)"; \
+		cat $$log; \
+		echo "verdict of $$config: $$(tail -n 1 $$log) (exit $$code)"; \
 		[ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; \
