@@ -3,7 +3,9 @@
 import pytest
 
 from wadtile import library, tech
+from wadtile.leaves.mim import MimUnit
 from wadtile.leaves.mos import MosFinger
+from wadtile.leaves.resistor import ResistorSegment
 from wadtile.leaves.ring import GuardRing
 
 GRID = tech.dbu(tech.GRID_UM)
@@ -12,11 +14,15 @@ EXTRA = (
     MosFinger("nfet", 0.42, 0.15, 1),
     MosFinger("pfet", 0.65, 0.5, 3, contact_columns=2),
     GuardRing("ptap", 1.0, 0.8),
+    ResistorSegment(0.35, 0.51),
+    library.RingedResistor(ResistorSegment(5.73, 0.515)),
+    MimUnit(1.0, 1.0),
 )
 # Give these rings an outer side of an odd number of grid steps, whose centre falls between grid points
 ODD = (
     GuardRing("ntap", 0.635, 0.635),
     library.RingedMos(MosFinger("nfet", 0.42, 0.155, 1)),
+    MimUnit(1.005, 2.005),
 )
 SPECS = [pytest.param(spec, id=spec.name) for spec in library.CELLS + EXTRA + ODD]
 

@@ -5,7 +5,9 @@ import re
 import pytest
 
 from wadtile import library, tech
+from wadtile.leaves.mim import MimUnit
 from wadtile.leaves.mos import MosFinger
+from wadtile.leaves.resistor import ResistorSegment
 from wadtile.leaves.ring import GuardRing, least_inner
 
 GRID = tech.dbu(tech.GRID_UM)
@@ -91,4 +93,85 @@ def test_mos_limit_accepted(kind, change):
 @pytest.mark.parametrize("change", RING_LIMITS)
 def test_ring_limit_accepted(kind, change):
     leaf = ring(kind=kind, **change)
+    assert library.layout_of(leaf).top_cell().name == leaf.name
+
+
+LEAST_RESISTOR = tech.RES_HIGH_PO_LEAST_LENGTH
+LEAST_CAPM = tech.RULES["capm.1"]
+
+RESISTOR_REFUSALS = [
+    pytest.param(dict(width=1.0), "resistor width 1.0 um is not modelled", id="width-unmodelled"),
+    pytest.param(dict(width=2.855), "resistor width 2.855 um is not modelled", id="width-near-2p85"),
+    pytest.param(dict(width=0.0), "resistor width 0.0 um is not modelled", id="width-zero"),
+    pytest.param(dict(width=-2.85), "resistor width -2.85 um is not modelled", id="width-negative"),
+    pytest.param(dict(length=0.505), "resistor length 0.505 um is below the 0.51 um minimum", id="length-below"),
+    pytest.param(dict(length=0.0), "resistor length 0.0 um is refused; it must be positive", id="length-zero"),
+    pytest.param(dict(length=-1.0), "resistor length -1.0 um is refused; it must be positive", id="length-negative"),
+    pytest.param(dict(length=1.0025), "1.0025 um is not on the 0.005 um grid", id="length-off-grid"),
+]
+
+MIM_REFUSALS = [
+    pytest.param(dict(width=0.995), "MIM width 0.995 um is below the 1.0 um minimum of capm (capm.1)", id="width-below"),
+    pytest.param(dict(length=0.995), "MIM length 0.995 um is below the 1.0 um minimum of capm (capm.1)",
+                 id="length-below"),
+    pytest.param(dict(width=0.0), "MIM width 0.0 um is refused; it must be positive", id="width-zero"),
+    pytest.param(dict(length=-5.0), "MIM length -5.0 um is refused; it must be positive", id="length-negative"),
+    pytest.param(dict(width=1.0, length=20.005), "MIM aspect ratio 20.005 is above the 20 that capm.6 allows",
+                 id="aspect-past"),
+    pytest.param(dict(width=20.005, length=1.0), "MIM aspect ratio 20.005 is above the 20 that capm.6 allows",
+                 id="aspect-past-turned"),
+    pytest.param(dict(width=5.0025), "5.0025 um is not on the 0.005 um grid", id="width-off-grid"),
+]
+
+RESISTOR_LIMITS = [
+    pytest.param(dict(length=LEAST_RESISTOR), id="length-least"),
+    pytest.param(dict(length=LEAST_RESISTOR + tech.GRID_UM), id="length-past"),
+] + [pytest.param(dict(width=width), id=f"width-{width:g}") for width in sorted(tech.RES_HIGH_PO_SLOTS)]
+
+MIM_LIMITS = [
+    pytest.param(dict(width=LEAST_CAPM, length=LEAST_CAPM), id="side-least"),
+    pytest.param(dict(width=LEAST_CAPM + tech.GRID_UM, length=LEAST_CAPM + tech.GRID_UM), id="side-past"),
+    pytest.param(dict(width=LEAST_CAPM, length=20 * LEAST_CAPM), id="aspect-most"),
+    pytest.param(dict(width=20 * LEAST_CAPM, length=LEAST_CAPM), id="aspect-most-turned"),
+]
+
+
+def resistor(**change):
+    values = dict(width=2.85, length=0.65)
+    values.update(change)
+    return ResistorSegment(**values)
+
+
+def mim(**change):
+    values = dict(width=5.4, length=5.4)
+    values.update(change)
+    return MimUnit(**values)
+
+
+@pytest.mark.parametrize("change, message", RESISTOR_REFUSALS)
+def test_resistor_refused(change, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        resistor(**change)
+
+
+@pytest.mark.parametrize("change, message", MIM_REFUSALS)
+def test_mim_refused(change, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        mim(**change)
+
+
+def test_unmodelled_width_names_the_modelled_ones():
+    with pytest.raises(ValueError, match=re.escape("takes 0.35, 0.69, 1.41, 2.85, 5.73 um")):
+        resistor(width=1.0)
+
+
+@pytest.mark.parametrize("change", RESISTOR_LIMITS)
+def test_resistor_limit_accepted(change):
+    leaf = library.RingedResistor(resistor(**change))
+    assert library.layout_of(leaf).top_cell().name == leaf.name
+
+
+@pytest.mark.parametrize("change", MIM_LIMITS)
+def test_mim_limit_accepted(change):
+    leaf = library.MimCell(mim(**change))
     assert library.layout_of(leaf).top_cell().name == leaf.name

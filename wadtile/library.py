@@ -1,7 +1,8 @@
 """Library cells: each leaf variant that a composite or the interpolator uses.
 
-A cell is drawn and netlisted from the same parameters. Each MOS variant is
-listed inside its guard ring, with the ring's tap as its body pin B.
+A cell is drawn and netlisted from the same parameters. Each MOS and
+resistor variant is listed inside its guard ring, with the ring's tap as its
+body pin B. A MIM unit has no body terminal and stands alone.
 """
 
 from dataclasses import dataclass
@@ -9,7 +10,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from wadtile import netlist, tech
+from wadtile.leaves.mim import MimUnit
 from wadtile.leaves.mos import MosFinger
+from wadtile.leaves.resistor import ResistorSegment
 from wadtile.leaves.ring import GuardRing
 
 RING_OF = {"nfet": "ptap", "pfet": "ntap"}
@@ -23,6 +26,24 @@ def ring_clearance():
     """
     rule = tech.rule
     return max(rule("difftap.3"), 2 * rule("nsd.5a"), rule("poly.5"), rule("li.3"), rule("m1.2"))
+
+
+def resistor_ring_clearance():
+    """Gap from a resistor segment's poly to its ring's tap, in database units.
+
+    The tap keeps the poly resistor spacing, and the ring's p+ implant keeps
+    the implant spacing from the segment's own, which reaches rpm.4 past the
+    poly.
+    """
+    rule = tech.rule
+    return max(rule("poly.9"), rule("rpm.4") + rule("nsd.2") + rule("nsd.5a"))
+
+
+def draw_ring(cell, kind, drawn, clearance):
+    """Draw a ring of kind around the box drawn, clearance away from it."""
+    inner = drawn.enlarged(clearance, clearance)
+    ring = GuardRing(kind, inner.width() * tech.DBU_UM, inner.height() * tech.DBU_UM)
+    ring.draw(cell, (inner.left, inner.bottom))
 
 
 @dataclass(frozen=True)
@@ -40,14 +61,52 @@ class RingedMos:
         return ("D", "G", "S", "B")
 
     def draw(self, cell):
-        drawn = self.mos.draw(cell)
-        clearance = ring_clearance()
-        inner = drawn.enlarged(clearance, clearance)
-        ring = GuardRing(RING_OF[self.mos.kind], inner.width() * tech.DBU_UM, inner.height() * tech.DBU_UM)
-        ring.draw(cell, (inner.left, inner.bottom))
+        draw_ring(cell, RING_OF[self.mos.kind], self.mos.draw(cell), ring_clearance())
 
     def spice(self):
         return netlist.mos_subckt(self.name, self.mos)
+
+
+@dataclass(frozen=True)
+class RingedResistor:
+    """A resistor segment inside a p+ ring, which ties the model's body terminal."""
+
+    segment: ResistorSegment
+
+    @property
+    def name(self):
+        return f"{self.segment.name}_ringed"
+
+    @property
+    def ports(self):
+        return ("R0", "R1", "B")
+
+    def draw(self, cell):
+        draw_ring(cell, "ptap", self.segment.draw(cell), resistor_ring_clearance())
+
+    def spice(self):
+        return netlist.resistor_subckt(self.name, self.segment)
+
+
+@dataclass(frozen=True)
+class MimCell:
+    """A MIM unit on its own."""
+
+    unit: MimUnit
+
+    @property
+    def name(self):
+        return self.unit.name
+
+    @property
+    def ports(self):
+        return ("TOP", "BOTTOM")
+
+    def draw(self, cell):
+        self.unit.draw(cell)
+
+    def spice(self):
+        return netlist.mim_subckt(self.name, self.unit)
 
 
 @dataclass(frozen=True)
@@ -78,6 +137,14 @@ CELLS = (
     RingedMos(MosFinger("pfet", 2.0, 1.0, 2, contact_columns=2)),
     LoneRing(GuardRing("ptap", 3.0, 2.0)),
     LoneRing(GuardRing("ntap", 3.0, 2.0)),
+    RingedResistor(ResistorSegment(0.35, 2.0)),
+    RingedResistor(ResistorSegment(0.69, 2.0)),
+    RingedResistor(ResistorSegment(1.41, 1.5)),
+    RingedResistor(ResistorSegment(2.85, 0.65)),
+    RingedResistor(ResistorSegment(2.85, 5.0)),
+    RingedResistor(ResistorSegment(5.73, 1.0)),
+    MimCell(MimUnit(5.4, 5.4)),
+    MimCell(MimUnit(10.0, 6.0)),
 )
 
 

@@ -24,6 +24,16 @@ LAYERS = {
     "met1": (68, 20),
     "met1_label": (68, 5),
     "met1_pin": (68, 16),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "poly_res": (66, 13),
+    "rpm": (86, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -56,12 +66,46 @@ RULES = {
     "m1.5": 0.06,         # met1 enclosure of mcon, one direction
     "nsd.5a": 0.125,      # implant enclosure of diff and tap
     "nsd.2": 0.38,        # implant spacing
+    "poly.9": 0.48,       # poly resistor spacing to diff and tap
+    "licon.1b": 0.19,     # licon slot width in a poly resistor head
+    "licon.1c": 2.0,      # licon slot length in a poly resistor head
+    "licon.2c": 0.51,     # licon slot spacing, long edges facing
+    "rpm.1a": 1.27,       # rpm width
+    "rpm.3": 0.2,         # rpm enclosure of the resistor
+    "rpm.4": 0.11,        # psdm enclosure of the resistor
+    "rpm.5": 0.095,       # npc enclosure of the resistor, exact
+    "m3.2": 0.3,          # met3 spacing
+    "via3.1": 0.2,        # via3 size
+    "via3.2": 0.2,        # via3 spacing
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "via3.5": 0.09,       # met3 enclosure of via3, one direction
+    "m4.2": 0.3,          # met4 spacing
+    "m4.3": 0.065,        # met4 enclosure of via3
+    "capm.1": 1.0,        # capm width
+    "capm.3": 0.14,       # met3 enclosure of capm
+    "capm.4": 0.14,       # capm enclosure of via3
+    "capm.5": 0.14,       # capm spacing to via3
 }
+
+# Longest capm side over its shortest, at most (capm.6)
+CAPM_ASPECT = 20
 
 MOS_DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
 }
+
+# Widths of res_high_po that the kit models, each with the licon slot count
+# per head that rules rpm.1g to rpm.1k allow
+RES_HIGH_PO_SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
+
+# Least res_high_po length. Magic reads the body as the marker less licon.8a
+# at each end and holds what is left to the 0.35 um width of P+ poly.1a, so a
+# body of 0.5 um, which the kit's own device generator allows, fails its DRC.
+RES_HIGH_PO_LEAST_LENGTH = 0.51
+
+RES_HIGH_PO = "sky130_fd_pr__res_high_po"
+CAP_MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 class KitError(RuntimeError):

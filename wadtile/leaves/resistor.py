@@ -1,0 +1,115 @@
+"""Resistor segment leaf for res_high_po.
+
+The segment is a poly strip along y. Its body, under the poly resistor
+marker, runs from 0 to the drawn length. A head at each end holds the licon
+slots that rules rpm.1g to rpm.1k allow for its width, a li1 strip, an mcon
+array and a met1 plate with its pin, R0 on the lower head and R1 on the upper
+one. The rpm, psdm and npc layers enclose the whole strip as rules rpm.3 to
+rpm.5 ask, which is also what Magic reads as a res_high_po.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from wadtile import tech
+from wadtile.leaves.shapes import contact_row, label, size_name
+
+
+def head_length():
+    """Poly beyond each end of the body: one slot and the poly's enclosure of it."""
+    return tech.rule("licon.1c") + tech.rule("licon.8a")
+
+
+@dataclass(frozen=True)
+class ResistorSegment:
+    """Parameters of one res_high_po segment, in um."""
+
+    width: float
+    length: float
+
+    def __post_init__(self):
+        widths = sorted(tech.RES_HIGH_PO_SLOTS)
+        if not any(abs(self.width - width) < 1e-9 for width in widths):
+            listed = ", ".join(f"{width:g}" for width in widths)
+            raise ValueError(f"resistor width {self.width} um is not modelled; {tech.RES_HIGH_PO} takes {listed} um")
+        if not self.length > 0:
+            raise ValueError(f"resistor length {self.length} um is refused; it must be positive")
+        least = tech.RES_HIGH_PO_LEAST_LENGTH
+        if self.length < least - 1e-9:
+            raise ValueError(f"resistor length {self.length} um is below the {least} um minimum of {tech.RES_HIGH_PO}")
+        tech.dbu(self.length)
+
+    @property
+    def slots(self):
+        return next(count for width, count in tech.RES_HIGH_PO_SLOTS.items() if abs(width - self.width) < 1e-9)
+
+    @property
+    def device(self):
+        """The kit's subcircuit for this width, as Magic extracts it."""
+        return f"{tech.RES_HIGH_PO}_{self.width:.2f}".replace(".", "p")
+
+    @property
+    def name(self):
+        return f"res_high_po_w{size_name(self.width)}_l{size_name(self.length)}"
+
+    def draw(self, cell):
+        """Draw the segment into cell with the body's lower left corner at the origin.
+
+        Returns the box of the poly strip, which a guard ring keeps its
+        clearance from.
+        """
+        layout = cell.layout()
+
+        def put(name, box):
+            cell.shapes(layout.layer(*tech.LAYERS[name])).insert(box)
+
+        rule = tech.rule
+        width = tech.dbu(self.width)
+        length = tech.dbu(self.length)
+        head = head_length()
+        strip = db.Box(0, -head, width, length + head)
+
+        # draw the strip, its marker and its implants
+        put("poly", strip)
+        put("poly_res", db.Box(0, 0, width, length))
+        put("psdm", strip.enlarged(rule("rpm.4"), rule("rpm.4")))
+        put("npc", strip.enlarged(rule("rpm.5"), rule("rpm.5")))
+        implant = strip.enlarged(rule("rpm.3"), rule("rpm.3"))
+        grid = tech.dbu(tech.GRID_UM)
+        widen = -(-max(0, rule("rpm.1a") - implant.width()) // (2 * grid)) * grid
+        put("rpm", implant.enlarged(widen, 0))
+
+        # Contact both heads up to met1. Each li1 strip stops at the body's edge
+        # and meets rule li.5 on the slots' long sides. Where li1 reaches over
+        # the body, Magic adds the head's poly contact resistance to the lower
+        # head, which the kit's head model already holds, and the string's
+        # unit then reads 3 % high.
+        slot_lefts = _centred(self.slots, rule("licon.1b"), rule("licon.2c"), width)
+        heads = {
+            "R0": (db.Box(0, -head, width, 0), -rule("licon.1c")),
+            "R1": (db.Box(0, length, width, length + head), length),
+        }
+        for pin, (strip_li, slot_bottom) in heads.items():
+            for left in slot_lefts:
+                put("licon", db.Box(left, slot_bottom, left + rule("licon.1b"), slot_bottom + rule("licon.1c")))
+            put("li", strip_li)
+            columns = contact_row(strip_li.left, strip_li.right, rule("ct.1"), rule("ct.2"), 0)
+            rows = contact_row(strip_li.bottom, strip_li.top, rule("ct.1"), rule("ct.2"), 0)
+            for left in columns:
+                for bottom in rows:
+                    put("mcon", db.Box(left, bottom, left + rule("ct.1"), bottom + rule("ct.1")))
+            plate = db.Box(columns[0], rows[0], columns[-1] + rule("ct.1"), rows[-1] + rule("ct.1"))
+            plate = plate.enlarged(rule("m1.5"), rule("m1.5"))
+            put("met1", plate)
+            label(cell, pin, plate)
+
+        return strip
+
+
+def _centred(count, size, space, span):
+    """Lower edges of count contacts on the pitch size + space, centred in 0..span on the grid."""
+    used = count * size + (count - 1) * space
+    grid = tech.dbu(tech.GRID_UM)
+    start = (span - used) // 2 // grid * grid
+    return [start + index * (size + space) for index in range(count)]
