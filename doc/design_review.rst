@@ -5,8 +5,10 @@ This table keeps the project's design review of the interpolator, one row
 per finding. Rows R1 to R11 are the findings of "Design review of the
 architecture", whose fixes are in "Wadtile architecture". Rows R12 to R17 are
 the six cases of issue 6. Their fixes are rules that the interpolator's
-blocks must follow, stated in its design description "Ramp phase interpolator", section "Rules
-carried from the design reviews". Row R18 is a finding of the library's own leaf bench.
+blocks must follow, stated in its design description "Ramp phase interpolator",
+section "Rules carried from the design reviews". Rows R18, R31 and R32 are
+findings of the library's own leaf benches. Findings R19 to R30 of "Design
+review of the architecture" are not in this table yet.
 
 Each row names the test or run that must judge its fix. The rows of R12 to
 R17 are the project's own rows in ``signoff/interpolator.toml``, and each
@@ -249,3 +251,35 @@ work starts, and its findings are added here as new rows.
        Run by ``signoff run signoff/library.toml`` on this change.
      - Met at ``sat`` and ``lin``. Stretch rows at ``full`` missed by the
        short cells, worst 0.930.
+   * - R31. A met4 cover over a MIM unit reads 4.4 % high (library)
+     - The kit's Magic rules order the capm planes above met5, so Magic
+       extracts met4 over a capm as coupling to the met3 bottom plate,
+       which the capm shields in silicon. A trial extraction of the 5.4 um
+       unit with a met4 cover and a full via3 array gave 2.7 fF between the
+       plates on top of the kit's model, 4.4 %, past the 1 % row.
+     - Low. C and the CBIAS slices are identical units, so the ratio that
+       sets the slope is unmoved, but the leaf row fails.
+     - The top plate is a met4 pad over four via3 at the capm's centre. The
+       bank's top-plate wiring and its shields (R8) start from the pad.
+     - The ``leaf_mim`` rows of ``signoff/library.toml``, within 1 %, and
+       ``tests/test_leaf_shapes.py``, which keeps the met4 a pad inside the
+       capm. Run by ``signoff run signoff/library.toml`` on this change.
+     - Met, worst 1.0042 at ff_hot.
+   * - R32. li1 over a resistor's body counts a head's contact twice
+       (library)
+     - With li1 0.08 um over the body, as the kit's device generator draws
+       it, Magic adds the poly contact resistance of the lower head, 152 ohm
+       per cut over the cuts it counts, which the kit's head model already
+       holds. In a trial run the string's unit read 3.1 % high at ff_cold,
+       and the 1.41 um and 5.73 um segments 2.2 % and 2.6 %, past the 2 %
+       row.
+     - Low. Every unit of the string reads the same, so its tap fractions
+       are unmoved, but the leaf rows fail.
+     - li1 stops at the body's edge and meets li.5 on the slots' long
+       sides. Both heads then extract at 0.2 to 1.5 ohm of met1, mcon and
+       li1, and about 18 ohm on the 0.35 um segment.
+     - The ``leaf_res`` rows of ``signoff/library.toml``, within 2 %, and
+       ``tests/test_leaf_shapes.py``, which keeps li1 off the body. Run by
+       ``signoff run signoff/library.toml`` on this change.
+     - Met, worst 1.0141 (0.35 um segment) and 1.0041 (string's unit), both
+       at ff_cold.

@@ -88,6 +88,112 @@ A ringed MOS cell, ``RingedMos``, puts the finger leaf inside the ring of
 its body, a ``ptap`` ring for an nfet and an ``ntap`` ring for a pfet, 0.27 um
 clear of everything the leaf draws on diff, poly, li1 and met1.
 
+Resistor segment leaf
+---------------------
+
+``ResistorSegment`` draws one ``sky130_fd_pr__res_high_po`` as a poly strip
+along y. The body lies under the poly resistor marker from 0 to the drawn
+length, and a head of 2.08 um at each end holds the contacts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limit
+   * - ``width``
+     - body width in um
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um, the widths the kit models
+   * - ``length``
+     - body length in um, under the marker
+     - at least 0.51 um
+
+Each head holds the licon slots, 0.19 um by 2.0 um (licon.1b, licon.1c),
+that rules rpm.1g to rpm.1k allow for the width: one at 0.35 and 0.69 um,
+two at 1.41 um, four at 2.85 um and eight at 5.73 um, 0.51 um apart
+(licon.2c) and centred. A li1 strip covers the head and stops at the body's
+edge, an mcon array joins it to a met1 plate, and the plate is the pin. The
+psdm, npc and rpm layers enclose the whole strip by 0.11, 0.095 and 0.2 um
+(rpm.4, rpm.5, rpm.3), and rpm is widened to 1.27 um (rpm.1a) where the
+strip is narrower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - net
+   * - R0
+     - met1, plate on the lower head
+     - one end
+   * - R1
+     - met1, plate on the upper head
+     - the other end
+   * - B
+     - met1, on the guard ring
+     - the model's body terminal, in a ringed cell
+
+Magic reads the body as the marker less 0.08 um at each end and holds what
+is left to a width of 0.35 um (P+ poly.1a), so the least length is 0.51 um.
+The kit's own device generator allows 0.5 um, which fails Magic's DRC in a
+trial run of ``signoff run --only drc`` during this change.
+
+A ringed resistor cell, ``RingedResistor``, puts the segment inside a
+``ptap`` ring 0.615 um clear of its poly. That gap keeps the poly resistor
+spacing to tap (poly.9) and the implant spacing (nsd.2) between the
+segment's p+ implant and the ring's.
+
+The heads set most of a short segment's area. The reference string's unit,
+2.85 um by 0.65 um, has a body of 1.85 um2 and a poly strip of 2.85 um by
+4.81 um. That unit comes from finding R27 of "Design review of the
+architecture", which made the earlier unit of about 3 to 5 um2 shorter and
+wider so that a tap settles within one period.
+
+MIM unit leaf
+-------------
+
+``MimUnit`` draws one ``sky130_fd_pr__cap_mim_m3_1``: a capm rectangle on a
+met3 bottom plate, and four via3 at the capm's centre up to a met4 pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limit
+   * - ``width``
+     - capm side along x, in um
+     - at least 1.0 um (capm.1)
+   * - ``length``
+     - capm side along y, in um
+     - at least 1.0 um (capm.1), and at most 20 times the other side (capm.6)
+
+The bottom plate encloses the capm by 0.14 um (capm.3) and reaches 0.43 um
+past its right side, so that a via2 or via3 can land 0.14 um from the capm
+(capm.5, capm.8). That strip is pin BOTTOM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - net
+   * - TOP
+     - met4, pad at the capm's centre
+     - top plate, the first terminal of the kit's device
+   * - BOTTOM
+     - met3, strip right of the capm
+     - bottom plate
+
+The top plate is a pad of 0.73 um and not a met4 cover over the capm. The
+kit's Magic rules order the capm planes above met5, so Magic extracts a
+cover's whole area as met4 to met3 coupling, which the capm between them
+shields in silicon. A trial extraction of the 5.4 um unit with a cover and
+a full via3 array, by ``signoff run --only pex`` during this change, read
+2.7 fF, 4.4 %, above the kit's model, and the pad reads 0.4 %. The
+pad also sits on the unit's centre, so a unit keeps it in place when a
+common-centroid array turns or mirrors it.
+
 Netlister
 ---------
 
@@ -100,7 +206,14 @@ finger count, as the kit's xschem symbols write it::
 
 The model then bins and samples mismatch per finger, as it does for the
 fingers that Magic extracts one by one, and netgen's parallel merge matches
-the two. A lone ring's subcircuit has the one port B and no device.
+the two. A resistor segment names the kit's subcircuit for its width, which
+is the one Magic extracts, and gives its length. A MIM unit gives the capm's
+width and length, top plate first::
+
+    XR1 R0 R1 B sky130_fd_pr__res_high_po_2p85 l=0.65
+    XC1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+
+A lone ring's subcircuit has the one port B and no device.
 
 Library cells
 -------------
@@ -155,11 +268,77 @@ change, with signoff 1.6c.
      - 11.6
      - 2.3
 
-The short cells are the size a switch or a comparator input would use, and
-the long cells the size a mirror would use.
+The short MOS cells are the size a switch or a comparator input would use,
+and the long ones the size a mirror would use.
 
-Leaf bench
-----------
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - w x l (um)
+     - use
+     - area (um2)
+     - wiring (fF)
+   * - ``res_high_po_w0p35_l2_ringed``
+     - res_high_po_0p35
+     - 0.35 x 2
+     - narrowest width
+     - 19.8
+     - 1.4
+   * - ``res_high_po_w0p69_l2_ringed``
+     - res_high_po_0p69
+     - 0.69 x 2
+     - second width
+     - 22.6
+     - 1.5
+   * - ``res_high_po_w1p41_l1p5_ringed``
+     - res_high_po_1p41
+     - 1.41 x 1.5
+     - the string's unit before finding R27
+     - 26.8
+     - 1.8
+   * - ``res_high_po_w2p85_l0p65_ringed``
+     - res_high_po_2p85
+     - 2.85 x 0.65
+     - the reference string's unit, about 215 ohm
+     - 33.7
+     - 2.5
+   * - ``res_high_po_w2p85_l5_ringed``
+     - res_high_po_2p85
+     - 2.85 x 5
+     - the longer units above the top DAC tap
+     - 55.1
+     - 2.5
+   * - ``res_high_po_w5p73_l1_ringed``
+     - res_high_po_5p73
+     - 5.73 x 1
+     - widest width
+     - 56.2
+     - 3.7
+   * - ``mim_w5p4_l5p4``
+     - cap_mim_m3_1
+     - 5.4 x 5.4
+     - the MIM bank's unit, 61.6 fF at tt
+     - 33.9
+     - 1.7
+   * - ``mim_w10_l6``
+     - cap_mim_m3_1
+     - 10 x 6
+     - a larger unit, with unequal sides
+     - 66.4
+     - 2.5
+
+Leaf benches
+------------
+
+Each leaf kind has a bench in ``signoff/library.toml`` that puts every cell
+of that kind, as extracted with resistance and capacitance, beside the same
+kit device written with the netlister's own line. Each row holds the ratio
+of the two at all six corners.
+
+MOS bench
+~~~~~~~~~
 
 ``benches/leaf_mos.sp`` puts each ringed MOS cell, as extracted with
 resistance and capacitance, beside the same kit device written with the
@@ -216,6 +395,112 @@ The worst ratio over the six corners, from the same run:
      - 0.982 (ff_cold)
      - 0.988 (ff_cold)
 
+Resistor bench
+~~~~~~~~~~~~~~
+
+``benches/leaf_res.sp`` drives 0.1 V from R0 to R1 of each ringed segment
+with its body at ground, and the same across the plain kit resistor. It
+prints both resistances and their ratio, and a row holds the ratio within
+2 %. The kit's ``res_high_po`` model has no voltage coefficient, so one bias
+serves. The worst ratio over the six corners, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment
+     - worst ratio
+     - corner
+     - extracted and plain at tt_cold (ohm)
+   * - ``res_high_po_w0p35_l2``
+     - 1.0141
+     - ff_cold
+     - 2925.6, 2889.4
+   * - ``res_high_po_w0p69_l2``
+     - 1.0025
+     - ff_cold
+     - 1440.6, 1437.5
+   * - ``res_high_po_w1p41_l1p5``
+     - 1.0029
+     - ff_cold
+     - 613.4, 611.9
+   * - ``res_high_po_w2p85_l0p65``
+     - 1.0041
+     - ff_cold
+     - 215.1, 214.3
+   * - ``res_high_po_w2p85_l5``
+     - 1.0013
+     - ff_cold
+     - 696.5, 695.7
+   * - ``res_high_po_w5p73_l1``
+     - 1.0035
+     - ff_cold
+     - 127.8, 127.4
+
+MIM bench
+~~~~~~~~~
+
+``benches/leaf_mim.sp`` drives each MIM cell with 1 V at 1 MHz, twice. In
+the plate run the top plate is driven and the bottom plate's current to
+ground is the plate capacitance. In the bottom run the bottom plate is
+driven with the top plate at ground, and the drive current less the plate
+current is the bottom plate's capacitance to the substrate. A row holds the
+plate capacitance over the plain kit capacitor's within 1 %, and the
+bottom plate's capacitance is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - worst ratio
+     - corner
+     - plate, extracted and plain at ff_hot (fF)
+     - bottom plate to substrate (fF)
+   * - ``mim_w5p4_l5p4``
+     - 1.0042
+     - ff_hot
+     - 53.19, 52.97
+     - 1.37
+   * - ``mim_w10_l6``
+     - 1.0021
+     - ff_hot
+     - 108.60, 108.37
+     - 2.20
+
+The kit's MIM model moves by 34 % between its low and high capacitance
+corners, 53.0 fF at ff and 71.1 fF at ss for the 5.4 um unit, while the
+extracted wiring stays the same. The ratio is therefore worst at ff, where
+the wiring is the largest part. The bottom plate's capacitance is the same
+at every corner for the same reason.
+
+Hand calculations
+~~~~~~~~~~~~~~~~~
+
+``tests/test_hand_calculation.py`` runs ``signoff sim signoff/library.toml
+leaf_res --corner tt_hot`` and ``signoff sim signoff/library.toml leaf_mim
+--corner tt_hot`` and compares the figures with the kit's model equations
+worked by hand, within 1 %. For ``res_high_po`` at tt the model is a head
+term of 345.8312 ohm um over (weff + 0.1558 um) and a body of 325 ohm per
+square over weff by (l + 0.247 um), with weff = w - 0.001 um above 0.69 um.
+The body's temperature coefficients are 0.514e-3 and 0.122e-5 per degree
+about 30 C, and the head has none. For ``cap_mim_m3_1`` at tt the model is
+2 fF/um2 times (w + 0.15)(l + 0.15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell at tt_hot
+     - hand
+     - extracted cell
+   * - ``res_high_po_w2p85_l0p65``
+     - 223.54 ohm
+     - 224.31 ohm
+   * - ``mim_w5p4_l5p4``
+     - 61.605 fF
+     - 61.825 fF
+
+The same test compares the plain kit figure of every resistor and MIM cell
+with its hand value.
+
 What extraction adds
 --------------------
 
@@ -234,7 +519,25 @@ gave 0.967 at ``lin`` (ff_cold). Two columns halve the licon resistance, and
 every listed cell now uses them. If you draw a switch that must carry its full-drive current, take
 the extracted resistance into its sizing.
 
-The capacitance that extraction adds is 3 to 8 fF of wiring per cell.
+The capacitance that extraction adds is 3 to 8 fF of wiring per MOS cell.
+
+A resistor segment gets the resistance of its met1 plate, mcons and li1 on
+each head, 0.19 ohm at 5.73 um wide and 0.39 ohm at 2.85 um, which is 0.4 %
+of the string's unit. The 0.35 um segment gets about 18 ohm on each head,
+because its li1 strip is only 0.35 um wide, and reads 1.4 % high. The kit's
+model already holds the heads' own resistance, contacts included, and
+extraction adds none of it again as long as li1 stays off the body. With
+li1 reaching 0.08 um over the body, as the kit's own device generator draws
+it, Magic adds the head's poly contact resistance, 152 ohm per cut over the
+cuts it counts, to the lower head only. In a trial run of ``signoff run
+signoff/library.toml`` during this change, drawn that way, the string's unit
+read 3.1 % high at ff_cold, and the 1.41 um and 5.73 um segments 2.2 % and
+2.6 %. Every segment also gets 1.4 to 3.7 fF of wiring, mostly from its
+heads to the ring.
+
+A MIM unit gets 0.22 fF between the plates from the met4 pad over the
+capm, 0.36 % of the 5.4 um unit at tt, and its bottom plate gets 1.37 fF to
+the substrate.
 
 Special cases
 -------------

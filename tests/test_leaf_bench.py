@@ -1,4 +1,4 @@
-"""Leaf bench deck against the library and its rows."""
+"""Leaf bench decks against the library and its rows."""
 
 import re
 import tomllib
@@ -9,17 +9,28 @@ import pytest
 from wadtile import library, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = (ROOT / "benches" / "leaf_mos.sp").read_text()
+DECKS = {name: (ROOT / "benches" / f"{name}.sp").read_text() for name in ("leaf_mos", "leaf_res", "leaf_mim")}
 CONFIG = tomllib.loads((ROOT / "signoff" / "library.toml").read_text())
 MOS_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.RingedMos)]
+RESISTOR_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.RingedResistor)]
+MIM_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.MimCell)]
 POINTS = ("sat", "lin", "full")
 
 
-def instance_words(name):
+def instance_words(bench, name):
     """The words of the deck's instance line of that name."""
-    lines = [line.split() for line in DECK.splitlines() if line.split()[:1] == [name]]
-    assert len(lines) == 1, f"{name} is on {len(lines)} lines of the deck"
+    lines = [line.split() for line in DECKS[bench].splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{name} is on {len(lines)} lines of {bench}"
     return lines[0]
+
+
+def rows_of(bench):
+    """Each row of the configuration on a figure of that bench, by figure name."""
+    return {row["figure"].split(".", 1)[1]: row for row in CONFIG["spec"] if row["figure"].startswith(f"{bench}.")}
+
+
+def printed(bench, prefix):
+    return set(re.findall(rf'echo "({prefix}\w+) = ', DECKS[bench]))
 
 
 def test_config_lists_every_cell():
@@ -27,14 +38,21 @@ def test_config_lists_every_cell():
     assert sorted(CONFIG["library"]["cells"]) == sorted(cell.name for cell in library.CELLS)
 
 
+def test_config_lists_each_bench_once():
+    names = [bench["name"] for bench in CONFIG["bench"]]
+    assert sorted(names) == sorted(DECKS)
+    for bench in CONFIG["bench"]:
+        assert bench["deck"] == f"benches/{bench['name']}.sp"
+
+
 @pytest.mark.parametrize("cell", MOS_CELLS, ids=lambda cell: cell.name)
 @pytest.mark.parametrize("point", POINTS)
 def test_plain_device_is_the_netlister_line(cell, point):
     leaf = cell.mos.name
-    plain = instance_words(f"Xkit_{point}_{leaf}")
+    plain = instance_words("leaf_mos", f"Xkit_{point}_{leaf}")
     written = netlist.mos_line("M1", ("D", "G", "S", "B"), cell.mos).split()
     assert plain[5:] == written[5:]
-    assert instance_words(f"Xcell_{point}_{leaf}")[5] == cell.name
+    assert instance_words("leaf_mos", f"Xcell_{point}_{leaf}")[5] == cell.name
 
 
 @pytest.mark.parametrize("cell", MOS_CELLS, ids=lambda cell: cell.name)
@@ -42,27 +60,86 @@ def test_plain_device_is_the_netlister_line(cell, point):
 def test_ratio_is_cell_over_kit(cell, point):
     leaf = cell.mos.name
     pattern = rf"let ratio = i\(Vcell_{point}_{leaf}\) / i\(Vkit_{point}_{leaf}\)\s+echo \"id_ratio_{point}_{leaf} = "
-    assert re.search(pattern, DECK)
+    assert re.search(pattern, DECKS["leaf_mos"])
 
 
 @pytest.mark.parametrize("cell", MOS_CELLS, ids=lambda cell: cell.name)
 def test_bias_current_follows_width(cell):
     leaf = cell.mos.name
-    source = instance_words(f"Ibias_{leaf}")
+    source = instance_words("leaf_mos", f"Ibias_{leaf}")
     total = cell.mos.width * cell.mos.fingers
     assert " ".join(source[3:]) == f"{{{total:g} * density}}"
 
 
-def test_every_printed_figure_has_a_row():
-    printed = set(re.findall(r'echo "(id_ratio_\w+) = ', DECK))
-    rows = {row["figure"].split(".", 1)[1] for row in CONFIG["spec"] if row["figure"].startswith("leaf_mos.")}
-    print(f"{len(printed)} figures printed, {len(rows)} rows")
-    assert printed == rows
-    assert len(printed) == len(MOS_CELLS) * len(POINTS)
+def test_every_mos_figure_has_a_row():
+    figures = printed("leaf_mos", "id_ratio_")
+    rows = rows_of("leaf_mos")
+    print(f"{len(figures)} figures printed, {len(rows)} rows")
+    assert figures == set(rows)
+    assert len(figures) == len(MOS_CELLS) * len(POINTS)
 
 
-def test_rows_hold_three_percent():
-    for row in CONFIG["spec"]:
-        if row["figure"].startswith("leaf_mos."):
-            assert (row["min"], row["max"]) == (0.97, 1.03), row["name"]
-            assert row.get("stretch", False) == row["name"].startswith("id_ratio_full_"), row["name"]
+def test_mos_rows_hold_three_percent():
+    for row in rows_of("leaf_mos").values():
+        assert (row["min"], row["max"]) == (0.97, 1.03), row["name"]
+        assert row.get("stretch", False) == row["name"].startswith("id_ratio_full_"), row["name"]
+
+
+@pytest.mark.parametrize("cell", RESISTOR_CELLS, ids=lambda cell: cell.name)
+def test_plain_resistor_is_the_netlister_line(cell):
+    leaf = cell.segment.name
+    plain = instance_words("leaf_res", f"Xkit_{leaf}")
+    written = netlist.resistor_line("R1", ("R0", "R1", "B"), cell.segment).split()
+    assert plain[1:4] == [f"kp_{leaf}", "0", "0"]
+    assert plain[4:] == written[4:]
+    assert instance_words("leaf_res", f"Xcell_{leaf}")[1:] == [f"cp_{leaf}", "0", "0", cell.name]
+
+
+@pytest.mark.parametrize("cell", RESISTOR_CELLS, ids=lambda cell: cell.name)
+def test_resistance_is_bias_over_current(cell):
+    leaf = cell.segment.name
+    deck = DECKS["leaf_res"]
+    assert instance_words("leaf_res", f"Vcell_{leaf}")[1:] == ["top", f"cp_{leaf}", "0"]
+    assert instance_words("leaf_res", f"Vkit_{leaf}")[1:] == ["top", f"kp_{leaf}", "0"]
+    assert re.search(rf"let r_cell = 0\.1 / i\(Vcell_{leaf}\)\s+let r_kit = 0\.1 / i\(Vkit_{leaf}\)\s+"
+                     rf"let r_ratio = r_cell / r_kit\s", deck)
+    assert re.search(r"^\.param vtest = 0\.1$", deck, re.M)
+
+
+def test_every_resistor_has_a_two_percent_row():
+    figures = printed("leaf_res", "r_ratio_")
+    rows = rows_of("leaf_res")
+    assert figures == set(rows) == {f"r_ratio_{cell.segment.name}" for cell in RESISTOR_CELLS}
+    for row in rows.values():
+        assert (row["min"], row["max"]) == (0.98, 1.02), row["name"]
+        assert not row.get("stretch", False)
+
+
+@pytest.mark.parametrize("cell", MIM_CELLS, ids=lambda cell: cell.name)
+def test_plain_mim_is_the_netlister_line(cell):
+    leaf = cell.unit.name
+    plain = instance_words("leaf_mim", f"Xkit_{leaf}")
+    written = netlist.mim_line("C1", ("TOP", "BOTTOM"), cell.unit).split()
+    assert plain[1:3] == ["drive", f"kb_{leaf}"]
+    assert plain[3:] == written[3:]
+
+
+@pytest.mark.parametrize("cell", MIM_CELLS, ids=lambda cell: cell.name)
+def test_mim_runs_drive_the_right_plate(cell):
+    leaf = cell.unit.name
+    assert instance_words("leaf_mim", f"Xplate_{leaf}")[1:] == ["drive", f"pb_{leaf}", cell.name]
+    assert instance_words("leaf_mim", f"Vplate_{leaf}")[1:3] == [f"pb_{leaf}", "0"]
+    assert instance_words("leaf_mim", f"Xbottom_{leaf}")[1:] == [f"bt_{leaf}", f"bb_{leaf}", cell.name]
+    assert instance_words("leaf_mim", f"Vbottom_{leaf}")[1:3] == ["drive", f"bb_{leaf}"]
+    assert instance_words("leaf_mim", f"Vtop_{leaf}")[1:3] == [f"bt_{leaf}", "0"]
+    assert re.search(r"let c_ratio = c_cell / c_kit\s", DECKS["leaf_mim"])
+
+
+def test_every_mim_has_a_one_percent_row():
+    figures = printed("leaf_mim", "c_ratio_")
+    rows = rows_of("leaf_mim")
+    assert figures == set(rows) == {f"c_ratio_{cell.unit.name}" for cell in MIM_CELLS}
+    for row in rows.values():
+        assert (row["min"], row["max"]) == (0.99, 1.01), row["name"]
+        assert not row.get("stretch", False)
+    assert printed("leaf_mim", "c_bottom_") == {f"c_bottom_{cell.unit.name}" for cell in MIM_CELLS}

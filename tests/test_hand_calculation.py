@@ -1,0 +1,154 @@
+"""Hand calculations of the resistor and MIM leaf benches.
+
+Each case runs `signoff sim` on one leaf bench at tt_hot and compares its
+figures with the kit's model equations worked by hand. The resistor is the
+reference string's unit and the MIM the bank's unit. Agreement within 1 %
+catches a factor of 2, a swapped width and length, and a bench that
+measures the wrong plate or divides the wrong way.
+"""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wadtile import library
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_hot"
+TEMPERATURE = 125.0
+TOLERANCE = 0.01
+STRING_UNIT = "res_high_po_w2p85_l0p65"
+BANK_UNIT = "mim_w5p4_l5p4"
+RESISTORS = {cell.segment.name: cell.segment for cell in library.CELLS if isinstance(cell, library.RingedResistor)}
+UNITS = {cell.unit.name: cell.unit for cell in library.CELLS if isinstance(cell, library.MimCell)}
+
+
+def res_high_po_ohms(width, length, temperature):
+    """Resistance of sky130_fd_pr__res_high_po at tt, from the kit's model.
+
+    The model is one head term of 345.8312 ohm um over (weff + 0.1558 um) and
+    a body of 325 ohm per square over weff by leff, whose temperature
+    coefficients are 0.514e-3 and 0.122e-5 about 30 C. The head has none.
+    """
+    weff = width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
+    leff = length + 0.247
+    head = 345.8312 / (weff + 0.1558)
+    rise = temperature - 30.0
+    body = 325.0 * leff / weff * (1 + 0.514e-3 * rise + 0.122e-5 * rise ** 2)
+    return head + body
+
+
+def cap_mim_femtofarads(width, length):
+    """Capacitance of sky130_fd_pr__cap_mim_m3_1 at tt: 2 fF/um2 over (w + 0.15)(l + 0.15)."""
+    return 2.0 * (width + 0.15) * (length + 0.15)
+
+
+def parse_figures(text, bench, corner):
+    """The figures of the line 'BENCH CORNER: name=value, ...' that signoff sim prints."""
+    heading = f"{bench} {corner}: "
+    lines = [line for line in text.splitlines() if line.startswith(heading)]
+    if len(lines) != 1:
+        raise ValueError(f"signoff sim printed {len(lines)} figure lines for {bench} at {corner}, not 1")
+    figures = {}
+    for item in lines[0][len(heading):].split(", "):
+        name, equals, value = item.partition("=")
+        if not equals or not name or name in figures:
+            raise ValueError(f"unparsed figure {item!r} of {bench} at {corner}")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ValueError(f"unparsed value in {item!r} of {bench} at {corner}") from None
+    return figures
+
+
+def agrees(measured, hand, tolerance=TOLERANCE):
+    """Whether a measured figure lies within tolerance of the hand value, as a fraction."""
+    return abs(measured / hand - 1) <= tolerance
+
+
+def run_bench(bench):
+    print(f"signoff sim signoff/library.toml {bench} --corner {CORNER}")
+    result = subprocess.run(["signoff", "sim", "signoff/library.toml", bench, "--corner", CORNER],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-2000:])
+    assert result.returncode == 0, f"signoff sim {bench} exited {result.returncode}: {result.stderr[-2000:]}"
+    return parse_figures(result.stdout, bench, CORNER)
+
+
+@pytest.fixture(scope="module")
+def resistor_figures():
+    return run_bench("leaf_res")
+
+
+@pytest.fixture(scope="module")
+def mim_figures():
+    return run_bench("leaf_mim")
+
+
+def test_string_unit_against_the_model(resistor_figures):
+    segment = RESISTORS[STRING_UNIT]
+    hand = res_high_po_ohms(segment.width, segment.length, TEMPERATURE)
+    cell = resistor_figures[f"r_cell_{STRING_UNIT}"]
+    print(f"{STRING_UNIT}: hand {hand:.2f} ohm, extracted cell {cell:.2f} ohm")
+    assert agrees(cell, hand)
+
+
+@pytest.mark.parametrize("name", sorted(RESISTORS))
+def test_plain_resistor_against_the_model(resistor_figures, name):
+    segment = RESISTORS[name]
+    hand = res_high_po_ohms(segment.width, segment.length, TEMPERATURE)
+    plain = resistor_figures[f"r_kit_{name}"]
+    print(f"{name}: hand {hand:.2f} ohm, plain kit resistor {plain:.2f} ohm")
+    assert agrees(plain, hand)
+
+
+def test_bank_unit_against_the_model(mim_figures):
+    unit = UNITS[BANK_UNIT]
+    hand = cap_mim_femtofarads(unit.width, unit.length)
+    cell = mim_figures[f"c_cell_{BANK_UNIT}"]
+    print(f"{BANK_UNIT}: hand {hand:.3f} fF, extracted cell {cell:.3f} fF")
+    assert agrees(cell, hand)
+
+
+@pytest.mark.parametrize("name", sorted(UNITS))
+def test_plain_mim_against_the_model(mim_figures, name):
+    unit = UNITS[name]
+    hand = cap_mim_femtofarads(unit.width, unit.length)
+    plain = mim_figures[f"c_kit_{name}"]
+    print(f"{name}: hand {hand:.3f} fF, plain kit capacitor {plain:.3f} fF")
+    assert agrees(plain, hand)
+
+
+def test_bottom_plate_is_printed(mim_figures):
+    for name in UNITS:
+        assert mim_figures[f"c_bottom_{name}"] > 0
+
+
+def test_swapped_resistor_sides_miss():
+    assert not agrees(res_high_po_ohms(2.85, 0.65, TEMPERATURE), res_high_po_ohms(0.65, 2.85, TEMPERATURE))
+
+
+def test_agreement_just_past_the_tolerance():
+    assert agrees(100.99, 100.0) and agrees(99.01, 100.0)
+    assert not agrees(101.01, 100.0) and not agrees(98.99, 100.0)
+    assert not agrees(200.0, 100.0) and not agrees(50.0, 100.0)
+
+
+def test_parse_figures():
+    text = "row x, met\nleaf_res tt_hot: r_cell_a=215.1, r_kit_a=214.35, r_ratio_a=1.0036\nNot a sign-off.\n"
+    assert parse_figures(text, "leaf_res", "tt_hot") == {"r_cell_a": 215.1, "r_kit_a": 214.35, "r_ratio_a": 1.0036}
+
+
+@pytest.mark.parametrize("text, message", [
+    pytest.param("", "printed 0 figure lines", id="missing"),
+    pytest.param("leaf_res tt_cold: r_cell_a=1.0\n", "printed 0 figure lines", id="other-corner"),
+    pytest.param("leaf_res tt_hot: a=1\nleaf_res tt_hot: a=2\n", "printed 2 figure lines", id="twice"),
+    pytest.param("leaf_res tt_hot: r_cell_a=2x15\n", "unparsed value", id="garbled-value"),
+    pytest.param("leaf_res tt_hot: r_cell_a 215\n", "unparsed figure", id="no-equals"),
+    pytest.param("leaf_res tt_hot: =215\n", "unparsed figure", id="no-name"),
+    pytest.param("leaf_res tt_hot: a=1, a=2\n", "unparsed figure", id="repeated-name"),
+])
+def test_parse_figures_refuses(text, message):
+    with pytest.raises(ValueError, match=message):
+        parse_figures(text, "leaf_res", "tt_hot")
