@@ -1,11 +1,4 @@
-"""Hand calculations of the resistor and MIM leaf benches.
-
-Each case runs `signoff sim` on one leaf bench at tt_hot and compares its
-figures with the kit's model equations worked by hand. The resistor is the
-reference string's unit and the MIM the bank's unit. Agreement within 1 %
-catches a factor of 2, a swapped width and length, and a bench that
-measures the wrong plate or divides the wrong way.
-"""
+"""Hand calculations of the resistor and MIM leaf benches."""
 
 import subprocess
 from pathlib import Path
@@ -15,6 +8,8 @@ import pytest
 from wadtile import library
 
 ROOT = Path(__file__).resolve().parent.parent
+# Run each bench once at tt_hot. Agreement within 1 % catches a factor of 2,
+# a swapped width and length, and a bench that measures the wrong plate.
 CORNER = "tt_hot"
 TEMPERATURE = 125.0
 TOLERANCE = 0.01

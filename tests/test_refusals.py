@@ -111,7 +111,8 @@ RESISTOR_REFUSALS = [
 ]
 
 MIM_REFUSALS = [
-    pytest.param(dict(width=0.995), "MIM width 0.995 um is below the 1.0 um minimum of capm (capm.1)", id="width-below"),
+    pytest.param(dict(width=0.995), "MIM width 0.995 um is below the 1.0 um minimum of capm (capm.1)",
+                 id="width-below"),
     pytest.param(dict(length=0.995), "MIM length 0.995 um is below the 1.0 um minimum of capm (capm.1)",
                  id="length-below"),
     pytest.param(dict(width=0.0), "MIM width 0.0 um is refused; it must be positive", id="width-zero"),

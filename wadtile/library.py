@@ -1,9 +1,4 @@
-"""Library cells: each leaf variant that a composite or the interpolator uses.
-
-A cell is drawn and netlisted from the same parameters. Each MOS and
-resistor variant is listed inside its guard ring, with the ring's tap as its
-body pin B. A MIM unit has no body terminal and stands alone.
-"""
+"""Library cells."""
 
 from dataclasses import dataclass
 
@@ -130,6 +125,8 @@ class LoneRing:
         return netlist.ring_subckt(self.name)
 
 
+# Each leaf variant that a composite or the interpolator uses. A MOS or
+# resistor variant sits inside the guard ring that ties its body pin B.
 CELLS = (
     RingedMos(MosFinger("nfet", 1.0, 0.15, 4, contact_columns=2)),
     RingedMos(MosFinger("nfet", 2.0, 1.0, 2, contact_columns=2)),

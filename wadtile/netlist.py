@@ -1,13 +1,4 @@
-"""Netlister, leaf part: one SPICE subcircuit per leaf.
-
-The lines are written from the same parameters that the generator drew, with
-the kit's device names. A MOS leaf's fingers are truly parallel, so it is one
-line of the finger's w with m and mult set to the finger count, as the kit's
-xschem symbols write it. The model then bins and samples mismatch per finger,
-as it does for the extracted fingers. A resistor segment names the kit's
-subcircuit for its width and gives its length. A MIM unit gives the capm's
-width and length, top plate first.
-"""
+"""Leaf netlister."""
 
 
 def number(value):
@@ -16,6 +7,12 @@ def number(value):
 
 
 def mos_line(instance, pins, mos):
+    """One line for all fingers, with m and mult at the finger count.
+
+    The kit's xschem symbols write it so. The fingers are truly parallel, and
+    the model then bins and samples mismatch per finger as it does for the
+    fingers that Magic extracts.
+    """
     drain, gate, source, body = pins
     return (f"X{instance} {drain} {gate} {source} {body} {mos.device} "
             f"w={number(mos.width)} l={number(mos.length)} mult={mos.fingers} m={mos.fingers}")
@@ -32,6 +29,7 @@ def mos_subckt(name, mos):
 
 
 def resistor_line(instance, pins, segment):
+    """The kit's subcircuit for the segment's width, which is the one Magic extracts, and its length."""
     plus, minus, body = pins
     return f"X{instance} {plus} {minus} {body} {segment.device} l={number(segment.length)}"
 
@@ -47,6 +45,7 @@ def resistor_subckt(name, segment):
 
 
 def mim_line(instance, pins, unit):
+    """The capm's width and length, with the top plate first."""
     top, bottom = pins
     return f"X{instance} {top} {bottom} {unit.device} w={number(unit.width)} l={number(unit.length)}"
 

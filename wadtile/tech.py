@@ -1,9 +1,4 @@
-"""SKY130 layers, grid and drawing rules.
-
-Every number that a generator draws with is defined here once. Lengths are
-in micrometres as the rule deck writes them, and `dbu` turns them into the
-integer database units the generators draw in.
-"""
+"""SKY130 layers, grid and drawing rules."""
 
 import os
 from pathlib import Path
@@ -39,7 +34,8 @@ LAYERS = {
     "npc": (95, 20),
 }
 
-# Rules by their names in the kit's design rule manual, in um
+# Rules by their names in the kit's rule manual, in um; dbu and rule turn
+# them into the database units the generators draw in
 RULES = {
     "difftap.2": 0.42,    # transistor width, the model's minimum
     "difftap.3": 0.27,    # diff and tap spacing

@@ -1,16 +1,4 @@
-"""MIM unit leaf for cap_mim_m3_1.
-
-The capm rectangle sits on a met3 bottom plate. Four via3 at the capm's
-centre join it to a met4 pad, which is pin TOP. The bottom plate reaches
-past the capm on its right side into a strip where a via may land, and that
-strip is pin BOTTOM on met3.
-
-The top plate is a pad and not a met4 cover over the whole capm. The kit's
-Magic rules order the capm planes above met5, so Magic extracts a cover's
-full area as met4 to met3 coupling, which the capm between them shields in
-silicon. A cover over a 5.4 um unit reads 4.4 % above the kit's model, and
-the pad reads under 0.5 %.
-"""
+"""MIM unit leaf for cap_mim_m3_1."""
 
 from dataclasses import dataclass
 
@@ -22,7 +10,11 @@ from wadtile.leaves.shapes import label, size_name
 
 @dataclass(frozen=True)
 class MimUnit:
-    """Parameters of one MIM unit: the capm's width along x and length along y, in um."""
+    """Parameters of one MIM unit: the capm's width along x and length along y, in um.
+
+    Pin TOP is a met4 pad on four via3 at the capm's centre. Pin BOTTOM is a
+    strip of the met3 bottom plate right of the capm, where a via may land.
+    """
 
     width: float
     length: float
@@ -61,7 +53,10 @@ class MimUnit:
         capm = db.Box(0, 0, tech.dbu(self.width), tech.dbu(self.length))
         put("capm", capm)
 
-        # join the capm to the met4 pad with a square of four via3
+        # Join the capm to a met4 pad, not to a cover over the whole capm. The
+        # kit's Magic rules order the capm planes above met5, so Magic reads a
+        # cover as met4 to met3 coupling that the capm shields in silicon, and
+        # the 5.4 um unit then extracts 4.4 % above the kit's model.
         size, space = rule("via3.1"), rule("via3.2")
         grid = tech.dbu(tech.GRID_UM)
         middle = db.Point(capm.center().x // grid * grid, capm.center().y // grid * grid)

@@ -1,12 +1,4 @@
-"""Resistor segment leaf for res_high_po.
-
-The segment is a poly strip along y. Its body, under the poly resistor
-marker, runs from 0 to the drawn length. A head at each end holds the licon
-slots that rules rpm.1g to rpm.1k allow for its width, a li1 strip, an mcon
-array and a met1 plate with its pin, R0 on the lower head and R1 on the upper
-one. The rpm, psdm and npc layers enclose the whole strip as rules rpm.3 to
-rpm.5 ask, which is also what Magic reads as a res_high_po.
-"""
+"""Resistor segment leaf for res_high_po."""
 
 from dataclasses import dataclass
 
@@ -23,7 +15,13 @@ def head_length():
 
 @dataclass(frozen=True)
 class ResistorSegment:
-    """Parameters of one res_high_po segment, in um."""
+    """Parameters of one res_high_po segment, in um.
+
+    The segment is a poly strip along y whose body, under the poly resistor
+    marker, runs from 0 to the length. Each head holds the licon slots that
+    rules rpm.1g to rpm.1k allow for the width, and a met1 plate that is pin
+    R0 below the body and R1 above it.
+    """
 
     width: float
     length: float
