@@ -35,7 +35,7 @@ def res_high_po_ohms(width, length, temperature):
 
 
 def cap_mim_femtofarads(width, length):
-    """Capacitance of sky130_fd_pr__cap_mim_m3_1 at tt: 2 fF/um2 over (w + 0.15)(l + 0.15)."""
+    """Capacitance of sky130_fd_pr__cap_mim_m3_1 at tt: 2 fF/um2 times (w + 0.15)(l + 0.15)."""
     return 2.0 * (width + 0.15) * (length + 0.15)
 
 

@@ -70,12 +70,9 @@ RULES = {
     "rpm.3": 0.2,         # rpm enclosure of the resistor
     "rpm.4": 0.11,        # psdm enclosure of the resistor
     "rpm.5": 0.095,       # npc enclosure of the resistor, exact
-    "m3.2": 0.3,          # met3 spacing
     "via3.1": 0.2,        # via3 size
     "via3.2": 0.2,        # via3 spacing
-    "via3.4": 0.06,       # met3 enclosure of via3
     "via3.5": 0.09,       # met3 enclosure of via3, one direction
-    "m4.2": 0.3,          # met4 spacing
     "m4.3": 0.065,        # met4 enclosure of via3
     "capm.1": 1.0,        # capm width
     "capm.3": 0.14,       # met3 enclosure of capm
@@ -96,9 +93,10 @@ MOS_DEVICES = {
 RES_HIGH_PO_SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
 
 # Least res_high_po length. Magic reads the body as the marker less licon.8a
-# at each end and holds what is left to the 0.35 um width of P+ poly.1a, so a
-# body of 0.5 um, which the kit's own device generator allows, fails its DRC.
-RES_HIGH_PO_LEAST_LENGTH = 0.51
+# at each end and holds what is left to the narrowest width, 0.35 um (P+
+# poly.1a), so a body of 0.5 um, which the kit's own device generator allows,
+# fails its DRC.
+RES_HIGH_PO_LEAST_LENGTH = round(min(RES_HIGH_PO_SLOTS) + 2 * RULES["licon.8a"], 3)
 
 RES_HIGH_PO = "sky130_fd_pr__res_high_po"
 CAP_MIM = "sky130_fd_pr__cap_mim_m3_1"

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from wadtile import tech
-from wadtile.leaves.shapes import label, size_name
+from wadtile.leaves.shapes import label, on_grid, size_name
 
 
 @dataclass(frozen=True)
@@ -58,8 +58,7 @@ class MimUnit:
         # cover as met4 to met3 coupling that the capm shields in silicon, and
         # the 5.4 um unit then extracts 4.4 % above the kit's model.
         size, space = rule("via3.1"), rule("via3.2")
-        grid = tech.dbu(tech.GRID_UM)
-        middle = db.Point(capm.center().x // grid * grid, capm.center().y // grid * grid)
+        middle = on_grid(capm.center())
         offsets = (-size - space // 2, space // 2)
         for dx in offsets:
             for dy in offsets:

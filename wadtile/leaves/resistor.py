@@ -8,6 +8,11 @@ from wadtile import tech
 from wadtile.leaves.shapes import contact_row, label, size_name
 
 
+def slot_count(width):
+    """Licon slots per head for a modelled width, or None for a width the kit does not model."""
+    return next((count for modelled, count in tech.RES_HIGH_PO_SLOTS.items() if abs(width - modelled) < 1e-9), None)
+
+
 def head_length():
     """Poly beyond each end of the body: one slot and the poly's enclosure of it."""
     return tech.rule("licon.1c") + tech.rule("licon.8a")
@@ -27,9 +32,8 @@ class ResistorSegment:
     length: float
 
     def __post_init__(self):
-        widths = sorted(tech.RES_HIGH_PO_SLOTS)
-        if not any(abs(self.width - width) < 1e-9 for width in widths):
-            listed = ", ".join(f"{width:g}" for width in widths)
+        if slot_count(self.width) is None:
+            listed = ", ".join(f"{width:g}" for width in sorted(tech.RES_HIGH_PO_SLOTS))
             raise ValueError(f"resistor width {self.width} um is not modelled; {tech.RES_HIGH_PO} takes {listed} um")
         if not self.length > 0:
             raise ValueError(f"resistor length {self.length} um is refused; it must be positive")
@@ -37,10 +41,6 @@ class ResistorSegment:
         if self.length < least - 1e-9:
             raise ValueError(f"resistor length {self.length} um is below the {least} um minimum of {tech.RES_HIGH_PO}")
         tech.dbu(self.length)
-
-    @property
-    def slots(self):
-        return next(count for width, count in tech.RES_HIGH_PO_SLOTS.items() if abs(width - self.width) < 1e-9)
 
     @property
     def device(self):
@@ -83,7 +83,7 @@ class ResistorSegment:
         # the body, Magic adds the head's poly contact resistance to the lower
         # head, which the kit's head model already holds, and the string's
         # unit then reads 3 % high.
-        slot_lefts = _centred(self.slots, rule("licon.1b"), rule("licon.2c"), width)
+        slot_lefts = contact_row(0, width, rule("licon.1b"), rule("licon.2c"), rule("licon.8"), slot_count(self.width))
         heads = {
             "R0": (db.Box(0, -head, width, 0), -rule("licon.1c")),
             "R1": (db.Box(0, length, width, length + head), length),
@@ -104,10 +104,3 @@ class ResistorSegment:
 
         return strip
 
-
-def _centred(count, size, space, span):
-    """Lower edges of count contacts on the pitch size + space, centred in 0..span on the grid."""
-    used = count * size + (count - 1) * space
-    grid = tech.dbu(tech.GRID_UM)
-    start = (span - used) // 2 // grid * grid
-    return [start + index * (size + space) for index in range(count)]
