@@ -4,41 +4,13 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from wadtile import netlist, tech
+from wadtile import netlist, tech, tiler
+from wadtile.leaves.catalog import LEAVES
 from wadtile.leaves.mim import MimUnit
 from wadtile.leaves.mos import MosFinger
 from wadtile.leaves.resistor import ResistorSegment
-from wadtile.leaves.ring import GuardRing
-
-RING_OF = {"nfet": "ptap", "pfet": "ntap"}
-
-
-def ring_clearance():
-    """Gap from the leaf's diff, poly, li1 and met1 to its ring, in database units.
-
-    The tap must clear the diffusion by its own spacing and by two implant
-    enclosures, so that the leaf's implant and the ring's do not overlap.
-    """
-    rule = tech.rule
-    return max(rule("difftap.3"), 2 * rule("nsd.5a"), rule("poly.5"), rule("li.3"), rule("m1.2"))
-
-
-def resistor_ring_clearance():
-    """Gap from a resistor segment's poly to its ring's tap, in database units.
-
-    The tap keeps the poly resistor spacing, and the ring's p+ implant keeps
-    the implant spacing from the segment's own, which reaches rpm.4 past the
-    poly.
-    """
-    rule = tech.rule
-    return max(rule("poly.9"), rule("rpm.4") + rule("nsd.2") + rule("nsd.5a"))
-
-
-def draw_ring(cell, kind, drawn, clearance):
-    """Draw a ring of kind around the box drawn, clearance away from it."""
-    inner = drawn.enlarged(clearance, clearance)
-    ring = GuardRing(kind, inner.width() * tech.DBU_UM, inner.height() * tech.DBU_UM)
-    ring.draw(cell, (inner.left, inner.bottom))
+from wadtile.leaves.ring import GuardRing, draw_ring, resistor_ring_clearance, ring_clearance
+from wadtile.placement import RING_OF, Placement
 
 
 @dataclass(frozen=True)
@@ -125,23 +97,63 @@ class LoneRing:
         return netlist.ring_subckt(self.name)
 
 
-# Each leaf variant that a composite or the interpolator uses. A MOS or
-# resistor variant sits inside the guard ring that ties its body pin B.
+@dataclass(frozen=True)
+class TiledArray:
+    """A matched array: GDS from the tiler and SPICE from the netlister, both read from one placement."""
+
+    placement: Placement
+
+    @property
+    def name(self):
+        return self.placement.name
+
+    @property
+    def ports(self):
+        return self.placement.ports
+
+    def draw(self, cell):
+        tiler.draw(self.placement, cell)
+
+    def spice(self):
+        return netlist.array_subckt(self.placement)
+
+
+def ringed(leaf):
+    """The library cell that holds a leaf variant on its own, with the ring that ties its body."""
+    if isinstance(leaf, MosFinger):
+        return RingedMos(leaf)
+    if isinstance(leaf, ResistorSegment):
+        return RingedResistor(leaf)
+    return MimCell(leaf)
+
+
+# Demonstration arrays: an interdigitated nfet mirror of ratio 1 with end
+# dummies, and a common-centroid pfet differential pair in a dummy ring
+ARRAYS = (
+    Placement(
+        name="nfet_pair_interdigitated",
+        rows=("DABABD",),
+        leaf="nfet_w2_l1_f2_c2",
+        nets={"A": {"D": "GATE", "G": "GATE", "S": "VSS"},
+              "B": {"D": "OUT", "G": "GATE", "S": "VSS"}},
+        supply="VSS",
+        ring="ptap",
+    ),
+    Placement(
+        name="pfet_pair_common_centroid",
+        rows=("DDDDDD", "DABBAD", "DBAABD", "DDDDDD"),
+        leaf="pfet_w2_l1_f2_c2",
+        nets={"A": {"D": "DA", "G": "GA", "S": "TAIL"},
+              "B": {"D": "DB", "G": "GB", "S": "TAIL"}},
+        supply="VDD",
+        ring="ntap",
+    ),
+)
+
 CELLS = (
-    RingedMos(MosFinger("nfet", 1.0, 0.15, 4, contact_columns=2)),
-    RingedMos(MosFinger("nfet", 2.0, 1.0, 2, contact_columns=2)),
-    RingedMos(MosFinger("pfet", 1.0, 0.15, 4, contact_columns=2)),
-    RingedMos(MosFinger("pfet", 2.0, 1.0, 2, contact_columns=2)),
-    LoneRing(GuardRing("ptap", 3.0, 2.0)),
-    LoneRing(GuardRing("ntap", 3.0, 2.0)),
-    RingedResistor(ResistorSegment(0.35, 2.0)),
-    RingedResistor(ResistorSegment(0.69, 2.0)),
-    RingedResistor(ResistorSegment(1.41, 1.5)),
-    RingedResistor(ResistorSegment(2.85, 0.65)),
-    RingedResistor(ResistorSegment(2.85, 5.0)),
-    RingedResistor(ResistorSegment(5.73, 1.0)),
-    MimCell(MimUnit(5.4, 5.4)),
-    MimCell(MimUnit(10.0, 6.0)),
+    tuple(ringed(leaf) for leaf in LEAVES.values())
+    + (LoneRing(GuardRing("ptap", 3.0, 2.0)), LoneRing(GuardRing("ntap", 3.0, 2.0)))
+    + tuple(TiledArray(placement) for placement in ARRAYS)
 )
 
 

@@ -19,6 +19,10 @@ LAYERS = {
     "met1": (68, 20),
     "met1_label": (68, 5),
     "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
@@ -42,6 +46,7 @@ RULES = {
     "difftap.8": 0.18,    # nwell enclosure of p+ diff
     "difftap.10": 0.18,   # nwell enclosure of n+ tap
     "poly.1a": 0.15,      # poly width, the model's minimum length
+    "poly.2": 0.21,       # poly spacing
     "poly.5": 0.055,      # poly spacing to tap
     "poly.7": 0.25,       # diff extension beyond a gate
     "poly.8": 0.13,       # poly extension beyond a gate
@@ -60,6 +65,15 @@ RULES = {
     "m1.2": 0.14,         # met1 spacing
     "m1.4": 0.03,         # met1 enclosure of mcon
     "m1.5": 0.06,         # met1 enclosure of mcon, one direction
+    "npc.2": 0.27,        # npc spacing
+    "via.1a": 0.15,       # via size
+    "via.2": 0.17,        # via spacing
+    "via.4a": 0.055,      # met1 enclosure of via
+    "via.5a": 0.085,      # met1 enclosure of via, one direction
+    "m2.1": 0.14,         # met2 width
+    "m2.2": 0.14,         # met2 spacing
+    "m2.4": 0.055,        # met2 enclosure of via
+    "m2.5": 0.085,        # met2 enclosure of via, one direction
     "nsd.5a": 0.125,      # implant enclosure of diff and tap
     "nsd.2": 0.38,        # implant spacing
     "poly.9": 0.48,       # poly resistor spacing to diff and tap

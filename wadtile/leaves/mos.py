@@ -1,10 +1,4 @@
-"""MOS finger leaf for nfet_01v8 and pfet_01v8.
-
-The fingers share their source and drain diffusion. Diffusion contacts go up
-through li1 to met1 strips, the drains join a met1 bus above the diffusion,
-the sources a met1 bus below it, and the gates a poly bar under the source
-bus, contacted to a met1 gate bus. Pins D, G and S are labelled on the buses.
-"""
+"""MOS finger leaf for nfet_01v8 and pfet_01v8."""
 
 from dataclasses import dataclass
 
@@ -23,7 +17,14 @@ def least_li_length():
 
 @dataclass(frozen=True)
 class MosFinger:
-    """Parameters of one MOS finger leaf, in um."""
+    """Parameters of one MOS finger leaf, in um.
+
+    The fingers share their source and drain diffusion. Diffusion contacts go
+    up through li1 to met1 strips, the drains join a met1 bus above the
+    diffusion, the sources a met1 bus below it, and the gates a poly bar under
+    the source bus, contacted to a met1 gate bus. Pins D, G and S are labelled
+    on the buses.
+    """
 
     kind: str
     width: float
@@ -55,6 +56,19 @@ class MosFinger:
     def name(self):
         columns = "" if self.contact_columns == 1 else f"_c{self.contact_columns}"
         return f"{self.kind}_w{size_name(self.width)}_l{size_name(self.length)}_f{self.fingers}{columns}"
+
+    def pitch(self):
+        """Step between units side by side in an array, in database units.
+
+        It is the leaf's outline on diff, poly, li1, met1 and npc, and the
+        widest spacing rule of those layers.
+        """
+        layout = db.Layout()
+        layout.dbu = tech.DBU_UM
+        cell = layout.create_cell(self.name)
+        outline = self.draw(cell) + cell.bbox_per_layer(layout.layer(*tech.LAYERS["npc"]))
+        spacing = max(tech.rule(name) for name in ("difftap.3", "poly.2", "li.3", "m1.2", "npc.2"))
+        return outline.width() + spacing
 
     def draw(self, cell):
         """Draw the leaf into cell with the diffusion's lower left corner at the origin.

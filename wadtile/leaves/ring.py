@@ -1,8 +1,4 @@
-"""Guard-ring leaf: p+ tap in the substrate or n+ tap in an n-well.
-
-The ring is a closed loop of tap, licon, li1 and met1 around an inner box.
-The n+ ring also draws the n-well, which covers the ring and all inside it.
-"""
+"""Guard-ring leaf."""
 
 from dataclasses import dataclass
 
@@ -27,9 +23,34 @@ def least_inner():
     return 2 * tech.rule("nsd.5a") + tech.rule("nsd.2")
 
 
+def ring_clearance():
+    """Gap from a MOS leaf's or array's diff, poly, li1 and met1 to its ring, in database units.
+
+    The tap clears the diffusion by its own spacing and by two implant
+    enclosures, so that the devices' implant and the ring's do not overlap.
+    """
+    rule = tech.rule
+    return max(rule("difftap.3"), 2 * rule("nsd.5a"), rule("poly.5"), rule("li.3"), rule("m1.2"))
+
+
+def resistor_ring_clearance():
+    """Gap from a resistor segment's poly to its ring's tap, in database units.
+
+    The tap keeps the poly resistor spacing, and the ring's p+ implant keeps
+    the implant spacing from the segment's own, which reaches rpm.4 past the
+    poly.
+    """
+    rule = tech.rule
+    return max(rule("poly.9"), rule("rpm.4") + rule("nsd.2") + rule("nsd.5a"))
+
+
 @dataclass(frozen=True)
 class GuardRing:
-    """Parameters of one guard ring: its kind and inner box, in um."""
+    """A closed loop of tap, licon, li1 and met1 around an inner box given in um.
+
+    A ptap ring is p+ tap in the substrate. An ntap ring is n+ tap and also
+    draws the n-well over the ring and all inside it.
+    """
 
     kind: str
     inner_width: float
@@ -87,3 +108,11 @@ class GuardRing:
         label(cell, pin, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
         return outer
 
+
+
+def draw_ring(cell, kind, drawn, clearance, pin="B"):
+    """Draw a ring of kind clearance away from the box drawn, and return its inner box."""
+    inner = drawn.enlarged(clearance, clearance)
+    ring = GuardRing(kind, inner.width() * tech.DBU_UM, inner.height() * tech.DBU_UM)
+    ring.draw(cell, (inner.left, inner.bottom), pin=pin)
+    return inner
