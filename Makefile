@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/library.toml signoff/interpolator.toml
 
-.PHONY: all views test pytest signoff mc40 clean
+.PHONY: all views test pytest ring-check signoff mc40 clean
 
 all: views
 
@@ -18,10 +18,14 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed
 	$(PYTHON) -m wadtile.build build
 
-test: pytest signoff
+test: pytest ring-check signoff
 
 pytest: views
 	$(PYTHON) -m pytest -v
+
+# Find a closed tap ring around every matched array in the built GDS
+ring-check: views
+	$(PYTHON) -m wadtile.checks.rings build/gds
 
 # Run every configuration whole, print each verdict, then the pending list
 signoff: views

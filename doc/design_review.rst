@@ -134,9 +134,13 @@ work starts, and its findings are added here as new rows.
        patches only the tiler, and the swing is the maximum minus the
        minimum over a fixed window (Own layout check, and Faults).
      - The six ``[[fault]]`` entries, each added with its part. The ring
-       part is judged by the ring check of the placement issue. Not run
-       yet.
-     - Fix in the plan. Faults and ring check not built.
+       part: ``make ring-check`` takes the matched arrays from their
+       patterns, ``ring_deleted`` in ``signoff/library.toml`` patches only
+       the tiler, and ``tests/test_ring_check.py`` holds the check's own
+       cases. Run by ``signoff run signoff/library.toml`` on the placement
+       change. The ladder and swing parts have not run yet.
+     - Ring part covered: ``ring_deleted`` caught with ``open ring
+       nfet_pair_interdigitated``. Ladder and swing faults not built.
    * - R10. The dump node could not hold its current
      - A class-A hold inside 35 uA leaves 65 uA of the 100 uA unheld, so
        the node slews to a rail, the source restarts from triode and the

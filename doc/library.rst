@@ -8,9 +8,11 @@ architecture, section Library.
 Building the views
 ------------------
 
-Run ``make`` from the project's root. It draws every cell listed in
+Run ``make`` from the project's root. It draws every cell of
 ``wadtile/library.py`` with ``klayout.db`` and writes ``build/gds/CELL.gds``
-and ``build/spice/CELL.spice``. Both views come from one set of parameters,
+and ``build/spice/CELL.spice``. The cells are each leaf variant of
+``wadtile/leaves/catalog.py`` in its ring, the two lone rings, and the
+matched arrays of ``ARRAYS``. Both views come from one set of parameters,
 so a size changed in one place changes both.
 
 All drawing rules live in ``wadtile/tech.py`` under their names in the kit's
@@ -215,6 +217,147 @@ width and length, top plate first::
 
 A lone ring's subcircuit has the one port B and no device.
 
+Matched arrays
+--------------
+
+A matched array is written once as a placement description. The tiler
+reads it and writes the GDS, and the netlister reads it and writes the
+SPICE, so LVS shows that the tiler drew what the description says. A
+reference netlist written by hand shows that the description is the
+intended circuit.
+
+Placement description
+~~~~~~~~~~~~~~~~~~~~~
+
+``wadtile.placement.Placement`` holds the grid and the nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - ``name``
+     - the cell's name
+   * - ``rows``
+     - the grid, top row first, one capital letter per unit: a device group,
+       or ``D`` for a dummy
+   * - ``leaf``
+     - the unit, by its name in ``wadtile/leaves/catalog.py``
+   * - ``nets``
+     - each group's net on the leaf's terminals ``D``, ``G`` and ``S``
+   * - ``supply``
+     - the net of every unit's body and of every dummy terminal
+   * - ``ring``
+     - ``ptap`` around nfet units, ``ntap`` around pfet units, or none
+
+This description gives the interdigitated pair of the library::
+
+    Placement(name="nfet_pair_interdigitated", rows=("DABABD",),
+              leaf="nfet_w2_l1_f2_c2",
+              nets={"A": {"D": "GATE", "G": "GATE", "S": "VSS"},
+                    "B": {"D": "OUT", "G": "GATE", "S": "VSS"}},
+              supply="VSS", ring="ptap")
+
+A description is refused with a ``PlacementError`` that names the array
+and the fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - example
+   * - an empty grid
+     - ``rows=()``, or rows with no letter
+   * - ragged rows
+     - ``("DABBAD", "DBAAB")``
+   * - an unknown letter
+     - a lower-case letter or a sign in the grid, or nets for a letter the
+       grid does not hold
+   * - a group with no net
+     - a group missing from ``nets``, or without a net on D, G or S
+   * - a net on a dummy
+     - nets given for ``D``
+   * - a leaf that does not exist
+     - a name missing from the catalogue, or a leaf that is not a MOS finger
+   * - a ring that cannot tie the body
+     - ``ntap`` around nfet units
+   * - a grid of dummies only, or a net name with a space
+     -
+
+Tiler
+~~~~~
+
+``wadtile.tiler.draw`` places every unit in the same orientation on the
+leaf's pitch, ``MosFinger.pitch()``. That pitch is the leaf's outline on
+diff, poly, li1, met1 and npc plus 0.27 um, the widest spacing rule of those
+layers. A horizontal channel of met1 tracks, 0.26 um wide on a 0.40 um
+pitch, runs under each row and above the top row. A unit's drain bus rises
+on a met2 stub to its net's track in the channel above. Its source and gate
+buses fall on met2 stubs from the two ends of their buses to the channel
+below. Each channel holds one track for each net that its two rows need, the
+supply's first.
+
+Each net has a met2 spine left of the units, joined to its tracks by vias,
+and the spine carries the net's pin on met2. In a ringed array the supply
+needs no spine. Its tracks run out to the ring's met1, and the ring is the
+supply's pin on met1. The tiler joins each row's implant across the gaps
+between the units and covers a pfet array with one n-well. The ring keeps
+0.27 um from everything drawn on diff, poly, li1, met1 and met2.
+
+Netlister
+~~~~~~~~~
+
+``wadtile.netlist.array_subckt`` writes one line per device group and one
+for all dummies. The units of a group share all four nets, so they are truly
+parallel, and the line's ``m`` and ``mult`` are the group's unit count times
+the leaf's fingers. The dummies' line has all four terminals on the supply.
+The ports are the groups' nets in the order of their letters and of D, G and
+S, then the supply::
+
+    .subckt nfet_pair_interdigitated GATE OUT VSS
+    XA GATE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4
+    XB OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4
+    XDUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4
+    .ends nfet_pair_interdigitated
+
+Each array has a reference netlist written by hand from its intent in
+``tests/cases/``. ``wadtile.checks.netlists.differences`` compares the two
+device by device, with the instance names ignored and every node and
+parameter compared. A group split over two lines therefore differs from one
+line with the group's whole ``m``. ``tests/test_array_netlist.py`` runs the
+comparison on each array as written, with its rows in the other order, and
+with each row reversed.
+
+Ring check
+~~~~~~~~~~
+
+DRC and extraction cannot see a missing guard ring. ``make ring-check`` runs
+``wadtile.checks.rings`` on ``build/gds``. An array is matched when its
+pattern holds two or more device groups, whatever its ``ring`` field says.
+For each matched array the check reads the built GDS and looks for a merged
+tap polygon with a hole that holds every gate, where a gate is diff under
+poly. It prints one line per array and a count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``closed ring NAME``
+     - a closed tap loop holds every gate
+   * - ``open ring NAME: REASON``
+     - no tap, no closed loop, a gate outside every loop, or no gate at all
+   * - ``cannot check NAME: REASON``
+     - the GDS is missing, unreadable or has more than one top cell
+   * - ``single group NAME: not matched, no ring needed``
+     - the pattern holds one group
+
+The command exits 1 on any ``open ring`` or ``cannot check`` line. The fault
+``ring_deleted`` of ``signoff/library.toml`` patches the tiler to skip the ring
+of ``nfet_pair_interdigitated`` while its description still asks for one, and
+the faults check of signoff requires ``make ring-check`` to fail on it with
+``open ring``.
+
 Library cells
 -------------
 
@@ -328,6 +471,33 @@ and the long ones the size a mirror would use.
      - a larger unit, with unequal sides
      - 66.4
      - 2.5
+
+The two demonstration arrays use the long MOS units. Their wiring is the
+capacitance of each pin's net to all other nets, summed from the extracted
+netlist of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pattern
+     - circuit
+     - area (um2)
+     - wiring (fF)
+   * - ``nfet_pair_interdigitated``
+     - ``DABABD``, nfet 2 x 2, 1 in a ptap ring
+     - 1:1 mirror, A diode-connected on GATE, B on OUT
+     - 183.9
+     - GATE 19.5, OUT 7.1
+   * - ``pfet_pair_common_centroid``
+     - ``ABBA`` over ``BAAB`` in a ring of dummies, pfet 2 x 2, 1 in an
+       ntap ring
+     - differential pair on GA and GB, drains DA and DB, common TAIL
+     - 609.9
+     - DA 18.0, DB 17.4, GA 24.0, GB 23.8, TAIL 24.7
+
+The pfet pair's two sides differ by 0.6 fF on the drains and 0.2 fF on the
+gates, because their tracks sit at different places in the channels.
 
 Leaf benches
 ------------

@@ -19,8 +19,9 @@ project's root.
 `make` makes a Python venv in `build/venv` that sees the system's `klayout`
 and `numpy`, installs the project and `pytest` into it, and builds every GDS
 and SPICE view into `build/gds` and `build/spice`. `make test` runs the
-pytest suite, then `signoff run` on each configuration, and prints each
-verdict and the pending list `signoff/pending`. `.ci/run` does the same from
+pytest suite, then the ring check `make ring-check` on the built GDS, then
+`signoff run` on each configuration, and prints each verdict and the
+pending list `signoff/pending`. `.ci/run` does the same from
 a clean build.
 
 ## Tools the project needs
@@ -43,7 +44,7 @@ imports was served under its own name.
 
 | configuration | what it signs off | run by |
 |---|---|---|
-| `signoff/library.toml` | every library cell, with the leaf benches | `make test` |
+| `signoff/library.toml` | every library cell and matched array, with the leaf benches and the `ring_deleted` fault | `make test` |
 | `signoff/interpolator.toml` | the interpolator, with `codes`, `ramp` and `mismatch` | `make test` |
 | `signoff/interpolator_mc.toml` | the interpolator's 40-run Monte Carlo | `make mc40` |
 
