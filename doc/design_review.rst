@@ -7,7 +7,8 @@ architecture", whose fixes are in "Wadtile architecture". Rows R12 to R17 are
 the six cases of issue 6. Their fixes are rules that the interpolator's
 blocks must follow, stated in its design description "Ramp phase interpolator",
 section "Rules carried from the design reviews". Rows R18, R31 and R32 are
-findings of the library's own leaf benches. Findings R19 to R30 of "Design
+findings of the library's own leaf benches, and R33 is a finding of its
+first matched arrays. Findings R19 to R30 of "Design
 review of the architecture" are not in this table yet.
 
 Each row names the test or run that must judge its fix. The rows of R12 to
@@ -287,3 +288,17 @@ work starts, and its findings are added here as new rows.
        ``signoff run signoff/library.toml`` on this change.
      - Met, worst 1.0141 (0.35 um segment) and 1.0041 (string's unit), both
        at ff_cold.
+   * - R33. The two sides of a matched array carry unequal wiring (library)
+     - The tiler gives each net one track per channel, and the tracks of
+       the two sides sit at different heights. In the extracted
+       common-centroid pfet pair the drains carry 18.0 fF (DA) and 17.4 fF
+       (DB), 3.4 % apart, and the gates 24.0 and 23.8 fF.
+     - Low for a mirror at DC. It matters where a side's charge or delay
+       must match, as in the MIM bank, whose coupling R8 bounds.
+     - None yet. A composite whose figure depends on equal wiring orders
+       its tracks symmetrically or gets its own routing, and its bench
+       measures the result.
+     - ``signoff run signoff/library.toml`` on the placement change, summed
+       by net from the extracted netlist of ``pfet_pair_common_centroid``.
+       The mirror and bank benches will measure their own figures.
+     - Open. Measured, no fix.

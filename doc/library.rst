@@ -472,9 +472,7 @@ and the long ones the size a mirror would use.
      - 66.4
      - 2.5
 
-The two demonstration arrays use the long MOS units. Their wiring is the
-capacitance of each pin's net to all other nets, summed from the extracted
-netlist of the same run.
+The two demonstration arrays use the long MOS units.
 
 .. list-table::
    :header-rows: 1
@@ -488,16 +486,21 @@ netlist of the same run.
      - ``DABABD``, nfet 2 x 2, 1 in a ptap ring
      - 1:1 mirror, A diode-connected on GATE, B on OUT
      - 183.9
-     - GATE 19.5, OUT 7.1
+     - 23.1
    * - ``pfet_pair_common_centroid``
      - ``ABBA`` over ``BAAB`` in a ring of dummies, pfet 2 x 2, 1 in an
        ntap ring
      - differential pair on GA and GB, drains DA and DB, common TAIL
      - 609.9
-     - DA 18.0, DB 17.4, GA 24.0, GB 23.8, TAIL 24.7
+     - 141.1
 
-The pfet pair's two sides differ by 0.6 fF on the drains and 0.2 fF on the
-gates, because their tracks sit at different places in the channels.
+Summed by net from the extracted netlist of the same run, the pfet pair's
+drains carry 18.0 fF (DA) and 17.4 fF (DB), its gates 24.0 fF (GA) and
+23.8 fF (GB), and TAIL 24.7 fF. The two sides differ because their tracks
+sit at different places in the channels. The nfet pair's GATE carries
+19.5 fF and OUT 7.1 fF. Each capacitor counts at both of its nets, so the
+sums over all nets, VSS, VDD and the substrate included, are twice the
+wiring figures of the table, as they should be.
 
 Leaf benches
 ------------
