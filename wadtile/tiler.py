@@ -126,14 +126,15 @@ def draw(placement, cell):
     bottom_up = list(reversed(placement.rows))
     columns = len(bottom_up[0])
     channels = channel_nets(placement, bottom_up)
+    ringed = placement.ring is not None
 
-    # give each net a met2 spine left of the units, but the supply when a ring carries it
-    spine_nets = [net for net in placement.ports if not (placement.ring and net == placement.supply)]
+    # A ringed supply needs no spine, because its tracks run out to the ring
+    spine_nets = [net for net in placement.ports if not (ringed and net == placement.supply)]
     spine_left = {net: index * stub_pitch() for index, net in enumerate(spine_nets)}
     units_left = len(spine_nets) * stub_pitch()
     units_right = units_left + (columns - 1) * unit.pitch + unit.outline.width()
 
-    # stack the channels' tracks and the rows from the bottom
+    # stack tracks and rows
     tracks = []
     row_y = []
     y = 0
@@ -151,7 +152,7 @@ def draw(placement, cell):
     top = y
     track_at = {(index, net): bottom for index, net, bottom in tracks}
 
-    # place the units, each pin with a stub to its net's track
+    # place units and stubs
     implant = "nsdm" if placement.unit.kind == "nfet" else "psdm"
     for index, origin_y in enumerate(row_y):
         for column, letter in enumerate(bottom_up[index]):
@@ -161,18 +162,18 @@ def draw(placement, cell):
                 bus = unit.pins[pin].moved(x, origin_y)
                 draw_stub(put, x + unit.stubs[pin], bus, track_at[(channel, placement.net(letter, pin))])
 
-        # join the row's implant across the gaps between units
+        # join the row's implant
         first = unit.diffusion.moved(units_left - unit.outline.left, origin_y)
         last = first.moved((columns - 1) * unit.pitch, 0)
         put(implant, (first + last).enlarged(rule("nsd.5a"), rule("nsd.5a")))
 
-    # cover every pfet with one well
+    # cover the pfets with one well
     if placement.unit.kind == "pfet":
         lowest = unit.diffusion.moved(units_left - unit.outline.left, row_y[0])
         highest = lowest.moved((columns - 1) * unit.pitch, row_y[-1] - row_y[0])
         put("nwell", (lowest + highest).enlarged(rule("difftap.8"), rule("difftap.8")))
 
-    # draw each spine over the tracks of its net, with the net's pin
+    # draw spines, pins and tracks
     track_left = via_on_track(0, 0).left - rule("via.5a")
     for net in spine_nets:
         vias = [via_on_track(spine_left[net], bottom) for _, name, bottom in tracks if name == net]
@@ -181,12 +182,11 @@ def draw(placement, cell):
         spine = met2_around(vias[0]) + met2_around(vias[-1])
         put("met2", spine)
         label(cell, net, spine, layer="met2")
-    ringed = placement.ring is not None
     for _, net, bottom in tracks:
         if not (ringed and net == placement.supply):
             put("met1", db.Box(track_left, bottom, units_right, bottom + track_width()))
 
-    # ring the array, and run the supply's tracks out to it
+    # ring the array
     drawn = db.Box(track_left, 0, units_right, top)
     for name in CLEARED:
         drawn += cell.bbox_per_layer(layout.layer(*tech.LAYERS[name]))
