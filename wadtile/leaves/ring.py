@@ -109,7 +109,6 @@ class GuardRing:
         return outer
 
 
-
 def draw_ring(cell, kind, drawn, clearance, pin="B"):
     """Draw a ring of kind clearance away from the box drawn, and return its inner box."""
     inner = drawn.enlarged(clearance, clearance)
