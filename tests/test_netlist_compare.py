@@ -56,6 +56,7 @@ GARBLED = [
     pytest.param("", "no subcircuit found", id="empty"),
     pytest.param("* only a comment\n", "no subcircuit found", id="comment-only"),
     pytest.param(PAIR.replace(".ends pair\n", ""), "expected .ends of pair", id="no-ends"),
+    pytest.param(PAIR.replace(".ends pair", ".ends other"), "expected .ends of pair", id="ends-of-another"),
     pytest.param(PAIR.replace(".subckt pair OUT GATE VSS\n", ""), "expected .subckt", id="no-subckt"),
     pytest.param(PAIR.replace("XA ", "MA "), "cannot read 'MA GATE", id="not-a-call"),
     pytest.param(PAIR.replace("w=2 l=1 mult=4 m=4\nXB", "w=2 l=1 mult=4 VSS m=4\nXB"), "cannot read 'XA", id="node-after-parameter"),

@@ -60,8 +60,8 @@ class Unit:
     def __init__(self, layout, mos):
         self.mos = mos
         self.cell = layout.create_cell(f"{mos.name}_unit")
-        drawn = mos.draw(self.cell)
-        self.outline = drawn + self.cell.bbox_per_layer(layout.layer(*tech.LAYERS["npc"]))
+        mos.draw(self.cell)
+        self.outline = mos.outline()
         self.diffusion = self.cell.bbox_per_layer(layout.layer(*tech.LAYERS["diff"]))
         self.pitch = mos.pitch()
         self.pins = self._take_pins()

@@ -41,7 +41,7 @@ def read_subckt(text, source="netlist"):
         raise NetlistError(f"{source}, line {number}: expected .subckt, read {header!r}")
     name, ports = words[1], tuple(words[2:])
     number, end = lines[-1]
-    if end.split()[0].lower() != ".ends":
+    if end.split()[0].lower() != ".ends" or end.split()[1:] not in ([], [name]):
         raise NetlistError(f"{source}, line {number}: expected .ends of {name}, read {end!r}")
 
     devices = []

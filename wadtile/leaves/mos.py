@@ -57,18 +57,17 @@ class MosFinger:
         columns = "" if self.contact_columns == 1 else f"_c{self.contact_columns}"
         return f"{self.kind}_w{size_name(self.width)}_l{size_name(self.length)}_f{self.fingers}{columns}"
 
-    def pitch(self):
-        """Step between units side by side in an array, in database units.
-
-        It is the leaf's outline on diff, poly, li1, met1 and npc, and the
-        widest spacing rule of those layers.
-        """
+    def outline(self):
+        """Box of the leaf on diff, poly, li1, met1 and npc where draw puts it, in database units."""
         layout = db.Layout()
         layout.dbu = tech.DBU_UM
         cell = layout.create_cell(self.name)
-        outline = self.draw(cell) + cell.bbox_per_layer(layout.layer(*tech.LAYERS["npc"]))
+        return self.draw(cell) + cell.bbox_per_layer(layout.layer(*tech.LAYERS["npc"]))
+
+    def pitch(self):
+        """Step between units side by side in an array: the outline and the widest spacing of its layers."""
         spacing = max(tech.rule(name) for name in ("difftap.3", "poly.2", "li.3", "m1.2", "npc.2"))
-        return outline.width() + spacing
+        return self.outline().width() + spacing
 
     def draw(self, cell):
         """Draw the leaf into cell with the diffusion's lower left corner at the origin.
