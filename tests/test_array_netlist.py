@@ -8,8 +8,16 @@ import pytest
 from wadtile import library, netlist
 from wadtile.checks.netlists import differences
 
-CASES = Path(__file__).parent / "cases"
-ARRAYS = {placement.name: placement for placement in library.ARRAYS}
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DESIGN = ROOT / "designs" / "interpolator" / "reference"
+ARRAYS = {placement.name: placement for placement in library.ARRAYS + library.MIRRORS}
+MIRRORS = {placement.name for placement in library.MIRRORS}
+
+
+def reference_of(name):
+    """The hand-written reference: the mirrors in the design folder, the demonstration arrays in cases."""
+    return ((DESIGN if name in MIRRORS else CASES) / f"{name}.spice").read_text()
 
 
 def flipped_rows(placement):
@@ -32,7 +40,7 @@ ORDERS = [
 def test_matches_reference(name, order):
     placement = order(ARRAYS[name])
     print(f"compare {name} with rows {' / '.join(placement.rows)}")
-    reference = (CASES / f"{name}.spice").read_text()
+    reference = reference_of(name)
     assert differences(reference, netlist.array_subckt(placement)) == []
 
 
@@ -43,7 +51,7 @@ def test_exchanged_drain_and_gate_differ(name):
     terminals = nets["B"]
     nets["B"] = {**terminals, "D": terminals["G"], "G": terminals["D"]}
     exchanged = dataclasses.replace(placement, nets=nets)
-    reference = (CASES / f"{name}.spice").read_text()
+    reference = reference_of(name)
     found = differences(reference, netlist.array_subckt(exchanged))
     assert any(line.startswith("only in reference") for line in found)
     assert any(line.startswith("only in generated") for line in found)

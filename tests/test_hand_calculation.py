@@ -1,4 +1,4 @@
-"""Hand calculations of the resistor and MIM leaf benches."""
+"""Hand calculations of the resistor, MIM and mirror benches."""
 
 import subprocess
 from pathlib import Path
@@ -17,6 +17,7 @@ STRING_UNIT = "res_high_po_w2p85_l0p65"
 BANK_UNIT = "mim_w5p4_l5p4"
 RESISTORS = {cell.segment.name: cell.segment for cell in library.CELLS if isinstance(cell, library.RingedResistor)}
 UNITS = {cell.unit.name: cell.unit for cell in library.CELLS if isinstance(cell, library.MimCell)}
+MIRRORS = {cell.name: cell for cell in library.CELLS if isinstance(cell, library.MirrorArray)}
 
 
 def res_high_po_ohms(width, length, temperature):
@@ -63,8 +64,8 @@ def agrees(measured, hand, tolerance=TOLERANCE):
 
 
 def run_bench(bench):
-    print(f"signoff sim signoff/library.toml {bench} --corner {CORNER}")
-    result = subprocess.run(["signoff", "sim", "signoff/library.toml", bench, "--corner", CORNER],
+    print(f"signoff sim signoff/library.toml {bench} --corner {CORNER} --samples 0")
+    result = subprocess.run(["signoff", "sim", "signoff/library.toml", bench, "--corner", CORNER, "--samples", "0"],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-2000:])
     assert result.returncode == 0, f"signoff sim {bench} exited {result.returncode}: {result.stderr[-2000:]}"
@@ -79,6 +80,23 @@ def resistor_figures():
 @pytest.fixture(scope="module")
 def mim_figures():
     return run_bench("leaf_mim")
+
+
+@pytest.fixture(scope="module")
+def mirror_figures():
+    return run_bench("mirror")
+
+
+@pytest.mark.parametrize("name", sorted(MIRRORS))
+def test_mirror_ratio_against_m(mirror_figures, name):
+    hand = MIRRORS[name].ratio
+    measured = mirror_figures[f"ratio_{name}"]
+    print(f"{name}: hand {hand}, extracted {measured:.4f}")
+    assert agrees(measured, hand)
+
+
+def test_exchanged_mirror_sides_miss():
+    assert not agrees(1 / 16, 16) and not agrees(32.0, 16) and not agrees(8.0, 16)
 
 
 def test_string_unit_against_the_model(resistor_figures):

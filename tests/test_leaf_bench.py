@@ -1,4 +1,4 @@
-"""Leaf bench decks against the library and its rows."""
+"""Bench decks, as the deck generator writes them, against the library and its rows."""
 
 import re
 import tomllib
@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from wadtile import library, netlist
+from wadtile import decks, library, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = {name: (ROOT / "benches" / f"{name}.sp").read_text() for name in ("leaf_mos", "leaf_res", "leaf_mim")}
+DECKS = {name: decks.render(name, decks.cells_of(name)) for name in decks.BENCHES}
 CONFIG = tomllib.loads((ROOT / "signoff" / "library.toml").read_text())
 MOS_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.RingedMos)]
 RESISTOR_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.RingedResistor)]
@@ -42,7 +42,7 @@ def test_config_lists_each_bench_once():
     names = [bench["name"] for bench in CONFIG["bench"]]
     assert sorted(names) == sorted(DECKS)
     for bench in CONFIG["bench"]:
-        assert bench["deck"] == f"benches/{bench['name']}.sp"
+        assert bench["deck"] == f"build/benches/{bench['name']}.sp"
 
 
 @pytest.mark.parametrize("cell", MOS_CELLS, ids=lambda cell: cell.name)
@@ -143,3 +143,33 @@ def test_every_mim_has_a_one_percent_row():
         assert (row["min"], row["max"]) == (0.99, 1.01), row["name"]
         assert not row.get("stretch", False)
     assert printed("leaf_mim", "c_bottom_") == {f"c_bottom_{cell.unit.name}" for cell in MIM_CELLS}
+
+
+MIRROR_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.MirrorArray)]
+
+
+@pytest.mark.parametrize("cell", MIRROR_CELLS, ids=lambda cell: cell.name)
+def test_mirror_holds_output_at_the_reference_gate(cell):
+    name = cell.name
+    pins = dict(zip(cell.ports, instance_words("mirror", f"Xmirror_{name}")[1:-1]))
+    assert pins["REF"] == pins["GATE"] == f"ref_{name}"
+    assert pins["OUT"] == f"out_{name}"
+    assert instance_words("mirror", f"Ehold_{name}")[1:] == [f"hold_{name}", "0", f"ref_{name}", "0", "1"]
+    sense = instance_words("mirror", f"Vout_{name}")[1:3]
+    assert sense == ([f"hold_{name}", f"out_{name}"] if cell.kind == "nfet" else [f"out_{name}", f"hold_{name}"])
+
+
+def test_every_mirror_has_its_rows():
+    figures = printed("mirror", "ratio_error_pct_")
+    assert figures == {f"ratio_error_pct_{cell.name}" for cell in MIRROR_CELLS}
+    rows = [row for row in CONFIG["spec"] if row["figure"].startswith("mirror.ratio_error_pct_")]
+    nominal = {row["figure"] for row in rows if "samples" not in row}
+    spread = {row["figure"]: row for row in rows if "samples" in row}
+    assert nominal == {f"mirror.{figure}" for figure in figures}
+    for row in rows:
+        if "samples" not in row:
+            assert (row["min"], row["max"], row.get("stretch", False)) == (-0.2, 0.2, False), row["name"]
+    assert sorted(spread) == sorted(f"mirror.ratio_error_pct_{cell.name}" for cell in MIRROR_CELLS if cell.ratio == 16)
+    for row in spread.values():
+        assert (row["samples"], row["statistic"], row["max"], row["stretch"]) == (40, "sigma", 0.8, True)
+        assert row["corners"] == ["tt_hot", "tt_cold"]

@@ -41,14 +41,14 @@ def one_grid_gap(tap):
 
 
 def test_built_arrays_closed(tmp_path):
-    for placement in library.ARRAYS:
+    for placement in library.PLACEMENTS:
         build(placement, tmp_path)
-    lines, failures = rings.check(library.ARRAYS, tmp_path)
+    lines, failures = rings.check(library.PLACEMENTS, tmp_path)
     assert failures == 0
-    assert lines == [f"closed ring {placement.name}" for placement in library.ARRAYS]
+    assert lines == [f"closed ring {placement.name}" for placement in library.PLACEMENTS]
 
 
-@pytest.mark.parametrize("placement", library.ARRAYS, ids=lambda placement: placement.name)
+@pytest.mark.parametrize("placement", library.PLACEMENTS, ids=lambda placement: placement.name)
 def test_one_grid_gap_is_open(tmp_path, placement):
     rewrite_tap(build(placement, tmp_path), tmp_path, one_grid_gap)
     lines, failures = rings.check([placement], tmp_path)
@@ -127,7 +127,7 @@ def test_layout_without_devices_fails(tmp_path):
 
 
 def test_main_exit_codes(tmp_path, capsys):
-    for placement in library.ARRAYS:
+    for placement in library.PLACEMENTS:
         build(placement, tmp_path)
     assert rings.main([str(tmp_path)]) == 0
     (tmp_path / f"{COMMON_CENTROID.name}.gds").unlink()

@@ -11,7 +11,7 @@ from wadtile import library, tech, tiler
 from wadtile.leaves.mos import MosFinger
 
 ROOT = Path(__file__).resolve().parent.parent
-ARRAYS = [pytest.param(placement, id=placement.name) for placement in library.ARRAYS]
+ARRAYS = [pytest.param(placement, id=placement.name) for placement in library.PLACEMENTS]
 
 
 def flipped(placement):
@@ -68,8 +68,21 @@ def test_unringed_supply_gets_a_spine():
 def test_leaf_too_narrow_for_its_stubs():
     layout = db.Layout()
     layout.dbu = tech.DBU_UM
-    with pytest.raises(ValueError, match="too narrow for its S and G stubs"):
+    with pytest.raises(ValueError, match="leaf nfet_w0p42_l0p15_f1 is too narrow for its G stub beside its D stub"):
         tiler.Unit(layout, MosFinger("nfet", 0.42, 0.15, 1))
+
+
+@pytest.mark.parametrize("mos, gate_side", [
+    pytest.param(MosFinger("nfet", 2.0, 6.0, 1), "left", id="one-finger"),
+    pytest.param(MosFinger("nfet", 2.0, 1.0, 2, contact_columns=2), "right", id="two-fingers"),
+])
+def test_gate_stub_clears_the_drain_stub(mos, gate_side):
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    stubs = tiler.Unit(layout, mos).stubs
+    print(f"{mos.name}: stubs at {stubs}")
+    assert (stubs["G"] < stubs["D"]) == (gate_side == "left")
+    assert abs(stubs["G"] - stubs["D"]) >= tiler.stub_pitch()
 
 
 def test_fault_patch_applies():

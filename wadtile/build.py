@@ -1,13 +1,13 @@
-"""Build every library view: GDS and SPICE for each cell.
+"""Build every library view and bench deck.
 
-Run as python -m wadtile.build [FOLDER]; the views go to FOLDER/gds and
-FOLDER/spice, build/ by default.
+Run as python -m wadtile.build [FOLDER]. The views go to FOLDER/gds and
+FOLDER/spice and the decks to FOLDER/benches, build/ by default.
 """
 
 import sys
 from pathlib import Path
 
-from wadtile import library
+from wadtile import decks, library
 
 
 def build(folder):
@@ -18,6 +18,7 @@ def build(folder):
         print(f"build: {cell.name}")
         library.layout_of(cell).write(str(folder / "gds" / f"{cell.name}.gds"))
         (folder / "spice" / f"{cell.name}.spice").write_text(cell.spice())
+    decks.write(folder / "benches")
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from wadtile import netlist, tech, tiler
+from wadtile import mirror, netlist, tech, tiler
 from wadtile.leaves.catalog import LEAVES
 from wadtile.leaves.mim import MimUnit
 from wadtile.leaves.mos import MosFinger
@@ -16,6 +16,8 @@ from wadtile.placement import RING_OF, Placement
 @dataclass(frozen=True)
 class RingedMos:
     """A MOS finger leaf inside the guard ring that ties its body."""
+
+    bench = "leaf_mos"
 
     mos: MosFinger
 
@@ -38,6 +40,8 @@ class RingedMos:
 class RingedResistor:
     """A resistor segment inside a p+ ring, which ties the model's body terminal."""
 
+    bench = "leaf_res"
+
     segment: ResistorSegment
 
     @property
@@ -58,6 +62,8 @@ class RingedResistor:
 @dataclass(frozen=True)
 class MimCell:
     """A MIM unit on its own."""
+
+    bench = "leaf_mim"
 
     unit: MimUnit
 
@@ -80,6 +86,8 @@ class MimCell:
 class LoneRing:
     """A guard ring on its own, with its tap as pin B."""
 
+    bench = None
+
     ring: GuardRing
 
     @property
@@ -101,6 +109,8 @@ class LoneRing:
 class TiledArray:
     """A matched array: GDS from the tiler and SPICE from the netlister, both read from one placement."""
 
+    bench = None
+
     placement: Placement
 
     @property
@@ -116,6 +126,21 @@ class TiledArray:
 
     def spice(self):
         return netlist.array_subckt(self.placement)
+
+
+@dataclass(frozen=True)
+class MirrorArray(TiledArray):
+    """A 1:M current mirror from the mirror generator."""
+
+    bench = "mirror"
+
+    @property
+    def kind(self):
+        return self.placement.unit.kind
+
+    @property
+    def ratio(self):
+        return self.placement.count(mirror.OUTPUT) // self.placement.count(mirror.REFERENCE)
 
 
 def ringed(leaf):
@@ -150,10 +175,22 @@ ARRAYS = (
     ),
 )
 
+# Mirrors: the V2I copy to the ramp source, the ramp sink and the
+# generator's second pattern
+MIRRORS = (
+    mirror.mirror("pfet_mirror_1to16", "pfet", 3.0, 5.0, 1, 16),
+    mirror.mirror("nfet_mirror_1to16", "nfet", 2.0, 6.0, 1, 16),
+    mirror.mirror("nfet_mirror_1to2", "nfet", 2.0, 1.0, 2, 2, contact_columns=2),
+)
+
+# Every placement that the tiler draws, which the ring check reads
+PLACEMENTS = ARRAYS + MIRRORS
+
 CELLS = (
     tuple(ringed(leaf) for leaf in LEAVES.values())
     + (LoneRing(GuardRing("ptap", 3.0, 2.0)), LoneRing(GuardRing("ntap", 3.0, 2.0)))
     + tuple(TiledArray(placement) for placement in ARRAYS)
+    + tuple(MirrorArray(placement) for placement in MIRRORS)
 )
 
 

@@ -86,6 +86,10 @@ class Unit:
         S leaves from the left end of its bus and G from the right end of
         its bus, each with its via's met1 inside the bus. D leaves from the
         middle of its bus.
+
+        A one-finger leaf has its drain at the right end, above the end of
+        the gate bus. The D stub of the row below and the G stub of this row
+        share a channel, so G then leaves one stub pitch left of D.
         """
         grid = tech.dbu(tech.GRID_UM)
         inset = tech.rule("via.5a") - (stub_width() - via_size()) // 2
@@ -95,8 +99,12 @@ class Unit:
             "D": self.pins["D"].center().x - stub_width() // 2,
         }
         left = {pin: x // grid * grid for pin, x in left.items()}
+        if abs(left["G"] - left["D"]) < stub_pitch():
+            left["G"] = left["D"] - stub_pitch()
+        if left["G"] < self.pins["G"].left + inset:
+            raise ValueError(f"leaf {self.mos.name} is too narrow for its G stub beside its D stub")
         for first, second in (("S", "G"), ("S", "D"), ("D", "G")):
-            if left[second] - left[first] < stub_pitch():
+            if abs(left[second] - left[first]) < stub_pitch():
                 raise ValueError(f"leaf {self.mos.name} is too narrow for its {first} and {second} stubs side by side")
         return left
 

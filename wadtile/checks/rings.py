@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wadtile import tech
-from wadtile.library import ARRAYS
+from wadtile.library import PLACEMENTS
 
 
 class RingCheckError(RuntimeError):
@@ -82,11 +82,11 @@ def check(placements, folder):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else "build/gds"
-    print(f"ring check: {len(ARRAYS)} arrays in {folder}")
-    lines, failures = check(ARRAYS, folder)
+    print(f"ring check: {len(PLACEMENTS)} arrays in {folder}")
+    lines, failures = check(PLACEMENTS, folder)
     for line in lines:
         print(line)
-    matched = sum(placement.matched for placement in ARRAYS)
+    matched = sum(placement.matched for placement in PLACEMENTS)
     print(f"ring check: {matched} matched, {failures} failed")
     return 1 if failures else 0
 

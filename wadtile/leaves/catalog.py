@@ -11,6 +11,8 @@ LEAVES = {leaf.name: leaf for leaf in (
     MosFinger("nfet", 2.0, 1.0, 2, contact_columns=2),
     MosFinger("pfet", 1.0, 0.15, 4, contact_columns=2),
     MosFinger("pfet", 2.0, 1.0, 2, contact_columns=2),
+    MosFinger("nfet", 2.0, 6.0, 1),
+    MosFinger("pfet", 3.0, 5.0, 1),
     ResistorSegment(0.35, 2.0),
     ResistorSegment(0.69, 2.0),
     ResistorSegment(1.41, 1.5),
