@@ -6,17 +6,25 @@ per finding. Rows R1 to R11 are the findings of "Design review of the
 architecture", whose fixes are in "Wadtile architecture". Rows R12 to R17 are
 the six cases of issue 6. Their fixes are rules that the interpolator's
 blocks must follow, stated in its design description "Ramp phase interpolator",
-section "Rules carried from the design reviews". Rows R18, R31 and R32 are
-findings of the library's own leaf benches, and R33 is a finding of its
-first matched arrays. Findings R19 to R30 of "Design
-review of the architecture" are not in this table yet.
+section "Rules carried from the design reviews".
 
-Each row names the test or run that must judge its fix. The rows of R12 to
-R17 are the project's own rows in ``signoff/interpolator.toml``, and each
-stands on ``signoff/pending`` until its bench is built. No interpolator
-block is built yet, so none of these tests has run, and the status column
-says what exists. When a test runs, you record the run that made its figure
-in the status column.
+Rows R19 to R30 are the findings of the third and fourth reviews in "Design
+review of the architecture". Its section "Review of the rules R12 to R17 and
+the run-time plan" holds R19 to R25, and its section "Review of the
+block-level verification" holds R26 to R30. Their fixes are in the plan. The
+rule changes of R19 to R23 and R27 to R30 are carried into the same section
+"Rules carried from the design reviews" of the design description.
+
+Rows R18, R31 and R32 are findings of the library's own leaf benches, R33
+is a finding of its first matched arrays, and R34 is a finding of its mirror
+arrays.
+
+Each row names the test or run that must judge its fix. The rows that judge
+R12 to R17, R19 to R23 and R27 to R29 are the project's own rows in
+``signoff/interpolator.toml``, and each stands on ``signoff/pending`` until
+its bench is built. No interpolator block is built yet, so none of these
+tests has run, and the status column says what exists. When a test runs,
+you record the run that made its figure in the status column.
 
 When you change the architecture, your change gets the same review before
 work starts, and its findings are added here as new rows.
@@ -160,8 +168,9 @@ work starts, and its findings are added here as new rows.
        locked Monte Carlo configuration run by ``make mc40``, and a
        recomputed run-time table (Verification, Run time).
      - ``mismatch`` with 8 samples in CI, and the CI run time that
-       ``.ci/run`` prints against the plan's table. Not run yet. The runs
-       that R12 to R17 add are not in that table yet.
+       ``.ci/run`` prints against the plan's table. Not run yet. The plan
+       planned that table again with the runs of R12 to R17 under R22,
+       R25 and R26.
      - Fix in the plan. Bench not built.
    * - R12. A step down across a quadrant boundary drops an OUT cycle
        (issue 6, case 1)
@@ -225,8 +234,11 @@ work starts, and its findings are added here as new rows.
      - For an upward step the hold starts at the old trough and RAMP floats
        on C at its own level. The DC servo's averaging RC is disconnected
        during any hold.
-     - Row ``servo_offset_dnl``: the ``codes`` boundary steps run again with
-       5 mV of either sign planted at the DC servo's input. Not run yet.
+     - The row ``servo_offset_hold`` of ``servo_offset`` on ``ramp_core``,
+       with 5 mV of either sign planted at the DC servo's input, each sign
+       from its own operating point. It replaced the row
+       ``servo_offset_dnl`` of the ``codes`` boundary steps under R29. Not
+       run yet.
      - Rule in the design description. Bench not built.
    * - R17. A code can be captured half changed (case 6)
      - The plan gives D no setup or hold time. From 31 to 32 six bits
@@ -256,6 +268,197 @@ work starts, and its findings are added here as new rows.
        Run by ``signoff run signoff/library.toml`` on this change.
      - Met at ``sat`` and ``lin``. Stretch rows at ``full`` missed by the
        short cells, worst 0.930.
+   * - R19. The freeze of a step back releases comparator A too early
+     - On the step from 32 to 31, A leaves reset when I rises at 2000 ps,
+       but RAMP stays frozen at VCTRL until 2500 ps. With A's tap still at
+       V(0), 50 mV below RAMP, A fires at once and OUT rises at least 468 ps
+       (30 LSB) early. If the taps switch before B fires at 1750 ps, B's new
+       tap V(1) lies below the frozen RAMP and B misses.
+     - High
+     - A stays in reset until the edge that ends the freeze, and both DAC
+       taps switch inside the freeze after B has fired.
+     - The row ``down_step_dnl`` judges the ``codes`` steps 32 to 31 and 0
+       to 127. Not run yet.
+     - Fix in the plan. Rule in the design description. Row on
+       ``signoff/pending``, bench not built.
+   * - R20. A step back leaves a residue in the DC servo's average
+     - A step back skips the lower half of one triangle, an area of
+       -50 mV ns, while the averaging RC is open only for the 500 ps freeze.
+       A dither of 31 and 32 on 8 ns dwells settles the centre 3.3 mV low,
+       so every crossing of both codes comes 16.7 ps (1.07 LSB) late, and
+       2.3 LSB late on 4 ns dwells. A single step passes, because the shift
+       builds up over the later steps.
+     - High
+     - At a step back the RC stays disconnected from the old peak to the
+       new peak, 1500 to 3000 ps in this case, so it sees an unbroken
+       triangle.
+     - The row ``dither_shift`` judges a dither of 31 and 32 on 8 ns dwells
+       in ``steps`` against the steady dwells of both codes. Not run yet.
+     - Fix in the plan. Rule in the design description. Row on
+       ``signoff/pending``, bench not built.
+   * - R21. The freeze leaves comparator B less room than the trim limit
+       assumes
+     - At steady code 31, B's tap sits 53.1 mV and 265.6 ps ahead of the
+       trough. At a step back B still has the old code's tap V(32), and the
+       freeze stops RAMP at VCTRL 250 ps after the crossing, so B gets
+       50 mV and 250 ps. A lower trim limit sized on code 31 leaves B
+       3.1 mV short, so B can miss and the cycle is lost again.
+     - Medium
+     - The trim limit is also sized on the step back, with 50 mV and
+       250 ps.
+     - The row ``step_back_fires`` of the ``comparator`` bench on the
+       ``comparators`` block, with B's threshold held at each trim limit and
+       the step-back waveform (50 mV and 250 ps of falling ramp, then held)
+       on its input. R28 moved this judgement there from ``startup``. Not
+       run yet.
+     - Fix in the plan. Rule in the design description. Row on
+       ``signoff/pending``, bench not built.
+   * - R22. A partial ``.ic`` start cannot settle in the planned time
+     - With ``.ic`` only on the V2I gate, the servo integrator, the trim and
+       the dump node, RAMP starts between a fixed source and sink, hundreds
+       of mV from VCTRL where one of them leaves saturation. The duty
+       servo's average starts at a rail. A loop bounded by exp(-t/20 ns)
+       needs 138 to 208 ns to bring 0.3 to 0.9 V of error within 0.3 mV, so
+       a 0.15 us settle fails at every corner.
+     - Medium
+     - The ``.ic`` list also holds RAMP at its trough on the first rise of
+       I, the divider latches, both averaging nodes and every loop filter.
+       The settling time follows from the slowest loop and the largest
+       ``.ic`` error over the corners, and the run-time table is planned
+       again from the first measured run.
+     - The rows ``settling_ramp_<bench>`` and ``settling_v2i_<bench>`` of
+       each bench that starts from ``.ic`` (``ramp``, ``servo_offset``,
+       ``dump``, ``codes``, ``steps``, ``mismatch`` and ``startup``).
+       Between the last two periods before the bench measures, RAMP's
+       average over one 2 ns period may change by at most 0.3 mV, and the
+       V2I current averaged over one 8 ns ripple period by at most 0.1 %.
+       Not run yet.
+     - Fix in the plan. Rule in the design description. Rows on
+       ``signoff/pending``, benches not built.
+   * - R23. Skew at the ends of a freeze or hold moves the delays
+     - Only one of I and Q is CLK_SEL, so the other end of a freeze is timed
+       through a path outside the mux branch. If that end is 1 ps late, RAMP
+       rises 1 ps less, the triangle sits 0.2 mV low and every crossing
+       after the step is late until the servo recovers. Each ps adds
+       0.064 LSB to the boundary step, and the budget had 0.11 LSB left.
+     - Medium
+     - Phase edges through identical mux branches and steering drivers time
+       both ends of every hold and freeze, with a replica branch for the
+       other phase. The error budget carries a line of 1 ps (0.06 LSB), for
+       a sum of 0.45 LSB.
+     - The rows ``phase_skew`` and ``hold_edge_skew`` of the ``divider``
+       bench on the ``clock_path`` block, each within 1 ps, then ``codes``.
+       Not run yet.
+     - Fix in the plan. Rule in the design description. Rows on
+       ``signoff/pending``, bench not built.
+   * - R24. The reference string could not be drawn as planned
+     - 576 units carrying 30 uA are 104 Ohm each, but the heads of one
+       ``res_high_po`` unit alone are 59 Ohm at the widest 5.73 um. Each
+       unit would be 5.7 um wide and the string about 11,000 um2 against
+       3,000 um2. A unit that fits has about 5 um2 and 1.5 kOhm or more, and
+       its mismatch of about 5 % gives a boundary step of about 1 LSB at
+       three sigma in the Monte Carlo.
+     - Medium
+     - Only the units from VSS up to the top DAC tap must be identical. A
+       unit 1.41 um wide and about 1.5 um long (0.6 kOhm, sigma 1.9 %) at
+       about 5 uA gives 0.12 LSB of boundary step per sigma, and longer
+       units above set only the current. R27 changes this unit.
+     - The reference string's bench ``string`` in ``signoff/library.toml``
+       with its mismatch row, then ``mismatch``. Not built yet. A later
+       issue builds the string.
+     - Fix in the plan. String not built.
+   * - R25. RC extraction makes the whole-block benches several times
+       dearer than planned
+     - A ring of 101 inverters from the library's 4-finger MOS cells took
+       3.0 s of transient for 20 ns as a schematic and 36.1 s as the RC
+       netlist that signoff simulates, plus about 20 s to read the models of
+       its 808 devices. The run-time table assumed 0.5 s per simulated ns
+       for the whole block, and its 24 us of whole-block simulation would
+       take about 800 core-minutes at the measured rate.
+     - High
+     - The cost is planned per extracted device, and the whole block is
+       held to 900 extracted devices. Each block's figures are measured on
+       that block alone, and the project's own review rows run at three
+       corners. The table still comes to about 461 core-minutes against
+       360, and the plan names three levers with the check each needs.
+     - The device count of the sizing script (``make sizing``, a later
+       issue), the CI run time that ``.ci/run`` prints, and the measured
+       cost of the first extracted block and of the first extracted whole
+       block. Not run yet.
+     - Fix in the plan. Sizing script and blocks not built.
+   * - R26. The planning rate did not follow from the ring measurement
+     - The plan first set the whole block at 2 s per ns, while the ring of
+       202 transistors took 4 s per ns of elapsed time. The interpolator
+       holds at least 23 flip-flops of 24 devices each, about 800 devices
+       before its analog parts, so at the ring's rate ``codes`` and its
+       fault alone would take 640 core-minutes.
+     - High
+     - The ring's time is split into analysis and start-up, which gives a
+       cost per extracted device. The sizing script counts the devices
+       against a budget of 900, and the clock path and code registers may
+       use the library's own latches and dynamic flip-flops.
+     - The sizing script's device count and the first measured extracted
+       runs. Not run yet.
+     - Fix in the plan. Sizing script not built.
+   * - R27. The DAC taps could not settle after a 31-LSB step
+     - With a tap time constant of 1.3 ns, a 31-LSB step needs 8.4 ns to
+       settle to 0.05 LSB. At code 32 the measured edges came 4.75 and
+       6.75 ns after the taps switched, with 0.80 and 0.17 LSB of residue,
+       so a 10 ps short boundary step could pass. The first interval after
+       a step back carried 14 to 26 LSB of residue.
+     - High
+     - Each comparator has two DAC trees used in turn, and the idle tree is
+       set to the next code one period ahead. The string unit of R24 becomes
+       2.85 um by about 0.65 um (215 Ohm, sigma 1.5 %) at about 15 uA. Each
+       dwell is 8 ns, and its third and fourth edges give the settled delay.
+     - The row ``code_update`` of ``codes`` judges the first OUT edge after
+       each code change against the settled third and fourth edges, within
+       0.5 LSB, and the rows of ``steps``. Not run yet.
+     - Fix in the plan. Rule in the design description. Row on
+       ``signoff/pending``, bench not built.
+   * - R28. The start-up bench could not show the step back from the trim
+       limit
+     - In the 0.1 us settle the servo moves the trim about 45 % of the way
+       off the low limit, so at the step back B has about 18 mV more room
+       than R21 allows. A limit sized on code 31 alone, 3.1 mV short at the
+       step back, then passes.
+     - Medium
+     - The step back is judged on the comparator block, with B's threshold
+       held at each trim limit and the step-back waveform on its input.
+       ``startup`` keeps R13.
+     - The row ``step_back_fires`` of ``comparator`` on the ``comparators``
+       block, at tt_hot and the two worst corners once the sizing script
+       names them, and at all six until then. Not run yet.
+     - Fix in the plan. Rule in the design description. Row on
+       ``signoff/pending``, bench not built.
+   * - R29. The second offset sign was measured while the ramp centre still
+       moved
+     - Changing the planted offset from +5 mV to -5 mV inside one run moves
+       the triangle's centre by 10 mV. The first boundary pair after the
+       change carries 0.78 LSB of false DNL, so a correct floating hold
+       fails.
+     - Medium
+     - Each sign starts from its own operating point and settles, and the
+       figure is RAMP's trough after a hold against before it, on
+       ``ramp_core``.
+     - The row ``servo_offset_hold`` of ``servo_offset`` on ``ramp_core``
+       judges RAMP's trough after an upward and a downward hold against
+       before it, for each sign of the 5 mV offset, within 0.5 LSB. It
+       replaces the row ``servo_offset_dnl`` of R16 at the same limit. Not
+       run yet.
+     - Fix in the plan. Rule in the design description. Row on
+       ``signoff/pending``, bench not built.
+   * - R30. Opening one V2I switch could leave the swing inside its window
+     - Each of the eight slices has its own switches, so opening one removes
+       one slice and the swing falls by 12.5 %, from 200 to 175 mV. That is
+       inside the specification's 170 to 230 mV.
+     - Medium
+     - ``v2i_switch_open`` opens the net that all eight charge switches
+       share on the VFB side, so no slice charges and the V2I current
+       stops.
+     - The ``v2i_switch_open`` fault entry, which must fail ``ramp_swing``.
+       Not built yet.
+     - Fix in the plan. Fault not built.
    * - R31. A met4 cover over a MIM unit reads 4.4 % high (library)
      - The kit's Magic rules order the capm planes above met5, so Magic
        extracts met4 over a capm as coupling to the met3 bottom plate,
@@ -300,5 +503,26 @@ work starts, and its findings are added here as new rows.
        measures the result.
      - ``signoff run signoff/library.toml`` on the placement change, summed
        by net from the extracted netlist of ``pfet_pair_common_centroid``.
-       The mirror and bank benches will measure their own figures.
+       The mirror bench of issue 8 measured ratio errors of at most
+       0.058 % with this wiring. The bank's bench will measure its own.
+     - Open. Measured, no fix.
+   * - R34. Two 1:16 mirrors take six times the plan's area (library)
+     - A sigma of at most 0.8 % for the 1:16 ratio at 6.25 uA per unit
+       needs a gate of 5 to 6 um, because the ratio's sigma falls only as
+       1/L at a fixed current. With one reference unit at the centre, a
+       core of 3 by 7 units and the ring of dummies, each 1:16 mirror is
+       45 units. The two take 3,105 um2 and 90 extracted devices, against
+       the plan's 500 um2 for all mirror arrays and 300 devices for
+       ``ramp_core``. The pfet reference needs up to 1.64 V between source
+       and gate, and an output unit 0.35 to 0.7 V to stay saturated.
+     - Medium. The whole block still fits 30,000 um2 with the area table's
+       other lines, but the device budget of ``ramp_core`` and the headroom
+       of the ramp's source and sink tighten.
+     - None in the library, whose mirrors meet their rows. The sizing
+       script plans the area, device and headroom tables again from these
+       figures, and weighs a smaller M at a larger unit current, which
+       needs fewer and shorter units for the same sigma.
+     - ``signoff run signoff/library.toml`` of issue 8, figures
+       ``area_um2`` of the mirrors and the ``mirror`` rows. Then the
+       sizing script's tables, ``make sizing``, not built yet.
      - Open. Measured, no fix.

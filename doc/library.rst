@@ -11,9 +11,11 @@ Building the views
 Run ``make`` from the project's root. It draws every cell of
 ``wadtile/library.py`` with ``klayout.db`` and writes ``build/gds/CELL.gds``
 and ``build/spice/CELL.spice``. The cells are each leaf variant of
-``wadtile/leaves/catalog.py`` in its ring, the two lone rings, and the
-matched arrays of ``ARRAYS``. Both views come from one set of parameters,
-so a size changed in one place changes both.
+``wadtile/leaves/catalog.py`` in its ring, the two lone rings, the
+demonstration arrays of ``ARRAYS`` and the mirrors of ``MIRRORS``. Both
+views come from one set of parameters, so a size changed in one place
+changes both. The same step writes each bench deck to
+``build/benches/BENCH.sp`` from the cell list (see Bench decks).
 
 All drawing rules live in ``wadtile/tech.py`` under their names in the kit's
 rule manual (``licon.11``, ``m1.2`` and so on). The generators draw in
@@ -320,8 +322,9 @@ S, then the supply::
     XDUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4
     .ends nfet_pair_interdigitated
 
-Each array has a reference netlist written by hand from its intent in
-``tests/cases/``. ``wadtile.checks.netlists.differences`` compares the two
+Each array has a reference netlist written by hand from its intent, in
+``tests/cases/`` for the demonstration arrays and in
+``designs/interpolator/reference/`` for the mirrors. ``wadtile.checks.netlists.differences`` compares the two
 device by device, with the instance names ignored and every node and
 parameter compared. A group split over two lines therefore differs from one
 line with the group's whole ``m``. ``tests/test_array_netlist.py`` runs the
@@ -358,12 +361,226 @@ of ``nfet_pair_interdigitated`` while its description still asks for one, and
 the faults check of signoff requires ``make ring-check`` to fail on it with
 ``open ring``.
 
+Mirror arrays
+-------------
+
+Generator
+~~~~~~~~~
+
+``wadtile.mirror.mirror`` writes the placement description of a 1:M
+current mirror of identical units. The tiler and the netlister then make
+its GDS and SPICE as for any matched array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``name``
+     - the cell's name
+   * - ``kind``
+     - ``nfet`` or ``pfet``
+   * - ``width``, ``length``, ``fingers``, ``contact_columns``
+     - the unit, which must be a leaf of ``wadtile/leaves/catalog.py`` so
+       that it is signed off on its own
+   * - ``ratio``
+     - M, an even whole number
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - group
+     - function
+   * - ``REF``
+     - A, one unit
+     - the reference's drain
+   * - ``GATE``
+     - A and B
+     - the common gate
+   * - ``OUT``
+     - B, M units
+     - the output's drain
+   * - ``VSS`` or ``VDD``
+     - all units and dummies
+     - sources and bodies, on the guard ring's met1
+
+``REF`` and ``GATE`` are separate pins. Tie them at the pins for a
+diode-connected reference, so that the reference's drain current does not
+flow in the gate's wire, or drive ``GATE`` from an amplifier, as the V2I
+does.
+
+The reference unit sits at the centre of a core whose rows and columns are
+both odd. The generator takes output units nearest the centre first, each
+with its image through the centre, so both groups share their centroid, and
+the corners that are left over hold dummies. A ring of dummy units surrounds
+the core, so every active unit has a unit on each side, and the guard ring
+surrounds the dummies. Of the cores that hold M + 1 units, the generator
+takes the one with the fewest units in all, and of equal ones the flatter.
+The library's two patterns are these::
+
+    1:16                1:2
+
+    D D D D D D D D D   D D D D D
+    D D B B B B B D D   D B A B D
+    D B B B A B B B D   D D D D D
+    D D B B B B B D D
+    D D D D D D D D D
+
+The generator refuses each of these with a ``MirrorError`` that names the
+mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - reason
+   * - M of zero, a negative M, or an M that is not a whole number
+     - no mirror
+   * - an odd M
+     - a one-unit reference at the centre leaves an odd count of output
+       units, which has no common centroid
+   * - a device kind other than nfet or pfet
+     - no ring ties its body
+   * - a finger under 0.42 um wide or under 0.15 um long, or no finger
+     - below the kit's least device
+   * - a unit that is not in the leaf catalogue
+     - it would not be signed off on its own
+
+A one-finger unit has its drain at the right end, over the end of its gate
+bus. The drain stub of one row and the gate stub of the row above share a
+channel, so the tiler then moves the gate stub one stub pitch left of the
+drain stub.
+
+Mirror unit
+~~~~~~~~~~~
+
+The plan's unit current is 6.25 uA, which the V2I branch carries, and the
+1:16 mirrors copy it to the ramp's 100 uA. The sigma of the 1:16 ratio must
+be at most 0.8 %.
+
+The kit's models of ``nfet_01v8`` and ``pfet_01v8`` draw one mismatch
+parameter, a threshold shift whose sigma is ``sw_mm_vth0 / sqrt(w l mult)``.
+The kit's ``models_global.spice`` sets ``sw_mm_vth0`` to 3.356 mV um for
+``nfet_01v8`` and 5.856 mV um for ``pfet_01v8``. The nfet model scales the
+shift by a factor for narrow and short devices, 1.094 for a 2 um by 6 um
+finger. A threshold error moves the current by gm/Id times the error, and
+the reference is one unit against 16, so
+
+    sigma of the ratio = gm/Id x sigma(Vt) of one unit x sqrt(1 + 1/16)
+
+In strong inversion at a fixed current, gm/Id grows as the square root of
+W/L and sigma(Vt) falls as one over the square root of W L, so their
+product falls as 1/L. The length sets the mismatch, and the width sets the
+overdrive, the headroom and the area. You choose L for the sigma and W for
+the headroom. A sigma estimated from 40 samples scatters by about 11 %, so
+the units aim at about 0.6 % at the cold corner, where gm/Id is highest.
+
+The study deck ``benches/review/mirror_unit.sp`` diode-connects each unit
+at 6.25 uA at tt and takes gm/Id as ln(1.01) over the change of the gate
+voltage for a 1 % step of current. Run it with ``cd benches/review &&
+ngspice -b mirror_unit.sp``. These are its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - gate area (um2)
+     - temperature
+     - gate-source voltage (V)
+     - gm/Id (1/V)
+     - sigma(Vt) (mV)
+     - predicted sigma of 1:16 (%)
+   * - ``nfet_w2_l6_f1``
+     - 12
+     - -40 C
+     - 0.938
+     - 5.64
+     - 1.060
+     - 0.617
+   * - ``nfet_w2_l6_f1``
+     - 12
+     - 125 C
+     - 0.971
+     - 3.64
+     - 1.060
+     - 0.398
+   * - ``pfet_w3_l5_f1``
+     - 15
+     - -40 C
+     - 1.620
+     - 3.83
+     - 1.512
+     - 0.597
+   * - ``pfet_w3_l5_f1``
+     - 15
+     - 125 C
+     - 1.509
+     - 2.91
+     - 1.512
+     - 0.453
+
+The first pfet unit was 4 um by 5 um. Its 1:16 array put the centre row's
+p+ diffusion more than 15 um from the ring's n-tap, which Magic's rules
+refuse (LU.3), so the unit is 3 um wide, and each row is 1 um lower. The
+price is headroom. The pfet reference needs 1.49 to 1.64 V between source
+and gate over the six corners, and the nfet 0.92 to 1.00 V. An output unit
+at gm/Id of 3 to 6 per volt needs roughly 2/(gm/Id), 0.35 to 0.7 V, across
+it to stay saturated, which the sizing script must fit around VCTRL with the
+cascodes.
+
+Mirror bench
+~~~~~~~~~~~~
+
+The ``mirror`` bench of ``signoff/library.toml`` runs on the extracted
+netlist of each mirror at the six corners. An ideal source drives the unit
+current of 6.25 uA into ``REF``, which the bench ties to ``GATE``, and a
+unity-gain source holds ``OUT`` at the gate's voltage through a sense
+source. The figure is the output current over M times 6.25 uA, minus one,
+in %. A row holds it within 0.2 % for each mirror. A stretch row for each
+1:16 mirror prints the sigma of the same figure over 40 mismatch samples at
+tt_hot and tt_cold, against 0.8 %.
+
+The figures below are from ``signoff run signoff/library.toml`` on this
+change (issue 8), with signoff 1.6c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror
+     - ratio error, worst corner (%)
+     - sigma of 40 samples, tt_hot and tt_cold (%)
+     - predicted sigma, 125 C and -40 C (%)
+   * - ``pfet_mirror_1to16``
+     - 0.035 (ff_cold)
+     - 0.504, 0.636
+     - 0.453, 0.597
+   * - ``nfet_mirror_1to16``
+     - 0.058 (ff_cold)
+     - 0.408, 0.623
+     - 0.398, 0.617
+   * - ``nfet_mirror_1to2``
+     - 0.014 (ff_cold)
+     - not sampled
+     -
+
+The sampled sigmas lie within the scatter of a 40-sample estimate of the
+predicted ones, so the hand relation above holds for these units. The error
+of every mirror is positive at every corner, as the source wiring would
+make it. The reference sits at the centre, where the shared met1 tracks of
+the source lie farthest from the ring, so its source would sit a little
+above the outputs' average, and the gate that it sets would let the outputs
+carry a little more. This cause is reasoned from the layout and was not
+measured apart.
+
 Library cells
 -------------
 
 These are the cells of ``signoff/library.toml``. Areas and wiring
-capacitance are the figures of ``signoff run signoff/library.toml`` on this
-change, with signoff 1.6c.
+capacitance are the figures of ``signoff run signoff/library.toml`` on the
+change that added the mirrors (issue 8), with signoff 1.6c. The cells that
+were there before gave the same figures as in the run of the change before
+it.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +615,18 @@ change, with signoff 1.6c.
      - 2
      - 26.1
      - 7.9
+   * - ``nfet_w2_l6_f1_ringed``
+     - nfet_01v8
+     - 2 x 1, 6
+     - 1
+     - 37.9
+     - 4.1
+   * - ``pfet_w3_l5_f1_ringed``
+     - pfet_01v8
+     - 3 x 1, 5
+     - 1
+     - 39.5
+     - 10.3
    * - ``ptap_ring_3x2``
      - p+ ring, inner 3 x 2
      -
@@ -411,8 +640,9 @@ change, with signoff 1.6c.
      - 11.6
      - 2.3
 
-The short MOS cells are the size a switch or a comparator input would use,
-and the long ones the size a mirror would use.
+The short MOS cells are the size a switch or a comparator input would use.
+The 1 um ones are the units of the demonstration arrays and of the 1:2
+mirror, and the 5 and 6 um ones the units of the 1:16 mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -494,13 +724,82 @@ The two demonstration arrays use the long MOS units.
      - 609.9
      - 141.1
 
-Summed by net from the extracted netlist of the same run, the pfet pair's
+The mirrors are built by the mirror generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit
+     - use
+     - units, dummies included
+     - area (um2)
+     - wiring (fF)
+   * - ``pfet_mirror_1to16``
+     - ``pfet_w3_l5_f1``
+     - the V2I branch copied to the ramp source
+     - 45
+     - 1545.9
+     - 288.1
+   * - ``nfet_mirror_1to16``
+     - ``nfet_w2_l6_f1``
+     - the ramp sink
+     - 45
+     - 1558.6
+     - 135.4
+   * - ``nfet_mirror_1to2``
+     - ``nfet_w2_l1_f2_c2``
+     - the generator's second pattern
+     - 15
+     - 341.5
+     - 19.8
+
+The two 1:16 mirrors take 3,105 um2 and 90 extracted devices, against the
+plan's 500 um2 for all mirror arrays. Design review row R34 keeps this.
+
+Summed by net from the extracted netlist of the run of issue 4, the pfet pair's
 drains carry 18.0 fF (DA) and 17.4 fF (DB), its gates 24.0 fF (GA) and
 23.8 fF (GB), and TAIL 24.7 fF. The two sides differ because their tracks
 sit at different places in the channels. The nfet pair's GATE carries
 19.5 fF and OUT 7.1 fF. Each capacitor counts at both of its nets, so the
 sums over all nets, VSS, VDD and the substrate included, are twice the
 wiring figures of the table, as they should be.
+
+Bench decks
+-----------
+
+You write no deck lines for a new cell. ``wadtile.decks`` renders the
+jinja2 template ``benches/templates/BENCH.sp.j2`` of each bench with the
+library cells whose ``bench`` is BENCH, and ``make views`` writes the result
+to ``build/benches/BENCH.sp``, which ``signoff/library.toml`` names. Each
+cell gets one block of the deck, and each block prints the cell's figures
+under names that end in the cell's leaf or name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - cells
+     - instances of each cell
+   * - ``leaf_mos``
+     - ``RingedMos``
+     - three, one for each bias point
+   * - ``leaf_res``
+     - ``RingedResistor``
+     - one
+   * - ``leaf_mim``
+     - ``MimCell``
+     - two, the plate run and the bottom run
+   * - ``mirror``
+     - ``MirrorArray``
+     - one
+
+The generator refuses, with a ``DeckError``, a cell that has no bench (a
+lone ring or a demonstration array), a cell of another bench, an empty cell
+list, a cell listed twice, a bench with no template and a template that
+names something the generator does not give it. When you add a cell, add
+its rows to ``signoff/library.toml``. ``tests/test_leaf_bench.py`` fails
+until every figure that the decks print has its row.
 
 Leaf benches
 ------------
@@ -513,7 +812,7 @@ of the two at all six corners.
 MOS bench
 ~~~~~~~~~
 
-``benches/leaf_mos.sp`` puts each ringed MOS cell, as extracted with
+The ``leaf_mos`` deck puts each ringed MOS cell, as extracted with
 resistance and capacitance, beside the same kit device written with the
 netlister's own line, and prints the ratio of their drain currents at three
 bias points.
@@ -567,11 +866,19 @@ The worst ratio over the six corners, from the same run:
      - 0.992 (ff_cold)
      - 0.982 (ff_cold)
      - 0.988 (ff_cold)
+   * - ``nfet_w2_l6_f1``
+     - 0.993 (ff_cold)
+     - 0.987 (ff_cold)
+     - 0.988 (ff_cold)
+   * - ``pfet_w3_l5_f1``
+     - 0.987 (ff_cold)
+     - 0.977 (ff_cold)
+     - 0.992 (ff_cold)
 
 Resistor bench
 ~~~~~~~~~~~~~~
 
-``benches/leaf_res.sp`` drives 0.1 V from R0 to R1 of each ringed segment
+The ``leaf_res`` deck drives 0.1 V from R0 to R1 of each ringed segment
 with its body at ground, and the same across the plain kit resistor. It
 prints both resistances and their ratio, and a row holds the ratio within
 2 %. The kit's ``res_high_po`` model has no voltage coefficient, so one bias
@@ -612,7 +919,7 @@ serves. The worst ratio over the six corners, from the same run:
 MIM bench
 ~~~~~~~~~
 
-``benches/leaf_mim.sp`` drives each MIM cell with 1 V at 1 MHz, twice. In
+The ``leaf_mim`` deck drives each MIM cell with 1 V at 1 MHz, twice. In
 the plate run the top plate is driven and the bottom plate's current to
 ground is the plate capacitance. In the bottom run the bottom plate is
 driven with the top plate at ground, and the drive current less the plate
@@ -673,6 +980,14 @@ about 30 C, and the head has none. For ``cap_mim_m3_1`` at tt the model is
 
 The same test compares the plain kit figure of every resistor and MIM cell
 with its hand value.
+
+It also runs ``signoff sim signoff/library.toml mirror --corner tt_hot
+--samples 0`` and compares each mirror's output current over its reference
+current with M, within 1 %. That catches a factor of 2 and a reference and
+output exchanged, which would read 1/16. At tt_hot in the sign-off run of
+section Mirror bench the ratio was 16.004 for ``pfet_mirror_1to16``, 16.006
+for ``nfet_mirror_1to16`` and 2.0002 for ``nfet_mirror_1to2``. The sigma rows are compared with the hand relation of
+section Mirror unit instead, in the table of section Mirror bench.
 
 What extraction adds
 --------------------

@@ -16,9 +16,10 @@ project's root.
     make
     make test
 
-`make` makes a Python venv in `build/venv` that sees the system's `klayout`
-and `numpy`, installs the project and `pytest` into it, and builds every GDS
-and SPICE view into `build/gds` and `build/spice`. `make test` runs the
+`make` makes a Python venv in `build/venv` that sees the system's `klayout`,
+`numpy` and `jinja2`, installs the project and `pytest` into it, builds every
+GDS and SPICE view into `build/gds` and `build/spice`, and writes the bench
+decks from their templates into `build/benches`. `make test` runs the
 pytest suite, then the ring check `make ring-check` on the built GDS, then
 `signoff run` on each configuration, and prints each verdict and the
 pending list `signoff/pending`. `.ci/run` does the same from
@@ -30,6 +31,7 @@ a clean build.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at every corner |
 | KLayout's Python module `klayout.db` | the leaf generators and the build |
+| `jinja2` | the bench decks, written from the library's cell list |
 | Magic, Netgen, ngspice, KLayout | run by `signoff` |
 | the sky130A kit under `PDK_ROOT` | rules, models and decks |
 
@@ -44,7 +46,7 @@ imports was served under its own name.
 
 | configuration | what it signs off | run by |
 |---|---|---|
-| `signoff/library.toml` | every library cell and matched array, with the leaf benches and the `ring_deleted` fault | `make test` |
+| `signoff/library.toml` | every library cell and matched array, with the leaf benches, the `mirror` bench and the `ring_deleted` fault | `make test` |
 | `signoff/interpolator.toml` | the interpolator, with `codes`, `ramp` and `mismatch` | `make test` |
 | `signoff/interpolator_mc.toml` | the interpolator's 40-run Monte Carlo | `make mc40` |
 
