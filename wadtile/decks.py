@@ -1,6 +1,5 @@
 """Bench decks written from the library's cell list."""
 
-import sys
 from pathlib import Path
 
 import jinja2
@@ -68,13 +67,3 @@ def write(folder):
         cells = cells_of(bench)
         print(f"deck: {bench}, {len(cells)} cells")
         (folder / f"{bench}.sp").write_text(render(bench, cells))
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    write(argv[0] if argv else "build/benches")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -175,8 +175,8 @@ ARRAYS = (
     ),
 )
 
-# Mirrors: the V2I copy to the ramp source, the ramp sink and the
-# generator's second pattern
+# The V2I copy to the ramp source, the ramp sink, and the generator's
+# second pattern
 MIRRORS = (
     mirror.mirror("pfet_mirror_1to16", "pfet", 3.0, 5.0, 1, 16),
     mirror.mirror("nfet_mirror_1to16", "nfet", 2.0, 6.0, 1, 16),
