@@ -1,8 +1,4 @@
-"""Build every library view and bench deck.
-
-Run as python -m wadtile.build [FOLDER]. The views go to FOLDER/gds and
-FOLDER/spice and the decks to FOLDER/benches, build/ by default.
-"""
+"""Library views and bench decks."""
 
 import sys
 from pathlib import Path
@@ -11,6 +7,7 @@ from wadtile import decks, library
 
 
 def build(folder):
+    """Write each cell's GDS and SPICE to folder/gds and folder/spice, and the decks to folder/benches."""
     folder = Path(folder)
     (folder / "gds").mkdir(parents=True, exist_ok=True)
     (folder / "spice").mkdir(parents=True, exist_ok=True)
@@ -22,6 +19,7 @@ def build(folder):
 
 
 def main(argv=None):
+    """Run as python -m wadtile.build [FOLDER], build/ by default."""
     argv = sys.argv[1:] if argv is None else argv
     build(argv[0] if argv else "build")
     return 0
