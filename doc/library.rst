@@ -415,8 +415,8 @@ both odd. The generator takes output units nearest the centre first, each
 with its image through the centre, so both groups share their centroid, and
 the corners that are left over hold dummies. A ring of dummy units surrounds
 the core, so every active unit has a unit on each side, and the guard ring
-surrounds the dummies. Of the cores that hold M + 1 units, the generator
-takes the one with the fewest units in all, and of equal ones the flatter.
+surrounds the dummies. Of the cores that hold M + 1 units and are no taller
+than wide, the generator takes the one with the fewest units in all.
 The library's two patterns are these::
 
     1:16                1:2

@@ -40,6 +40,13 @@ def test_core_is_the_smallest_in_its_ring(units, shape):
     assert core_shape(units) == shape
 
 
+def test_core_holds_its_units_and_is_never_taller_than_wide():
+    for units in range(1, 100, 2):
+        rows, columns = core_shape(units)
+        assert rows % 2 == columns % 2 == 1
+        assert rows <= columns and rows * columns >= units
+
+
 def test_nets_and_ring_follow_the_kind():
     nfet = mirror("sink", *UNIT, 16)
     pfet = mirror("source", "pfet", 3.0, 5.0, 1, 16)

@@ -19,8 +19,8 @@ class MirrorError(ValueError):
 def core_shape(units):
     """Rows and columns of the smallest odd by odd core that holds units, with its dummy ring counted.
 
-    Both sides are odd, so one unit sits at the centre. Of equal totals the
-    flatter core wins, since a row costs a routing channel.
+    Both sides are odd, so one unit sits at the centre. The core is never
+    taller than wide, since a row costs a routing channel.
     """
     shapes = []
     for rows in range(1, units + 1, 2):
