@@ -14,6 +14,7 @@ CONFIG = tomllib.loads((ROOT / "signoff" / "library.toml").read_text())
 MOS_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.RingedMos)]
 RESISTOR_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.RingedResistor)]
 MIM_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.MimCell)]
+MIRROR_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.MirrorArray)]
 POINTS = ("sat", "lin", "full")
 
 
@@ -144,8 +145,6 @@ def test_every_mim_has_a_one_percent_row():
         assert not row.get("stretch", False)
     assert printed("leaf_mim", "c_bottom_") == {f"c_bottom_{cell.unit.name}" for cell in MIM_CELLS}
 
-
-MIRROR_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.MirrorArray)]
 
 
 @pytest.mark.parametrize("cell", MIRROR_CELLS, ids=lambda cell: cell.name)
