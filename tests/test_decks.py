@@ -9,7 +9,7 @@ from wadtile.decks import DeckError
 
 # Instances of one cell in its bench's deck: three bias points of a MOS
 # leaf, plate and bottom runs of a MIM unit, one of the others
-INSTANCES = {"leaf_mos": 3, "leaf_res": 1, "leaf_mim": 2, "mirror": 1}
+INSTANCES = {"leaf_mos": 3, "leaf_res": 1, "leaf_mim": 2, "mirror": 1, "string": 1, "tap_settling": 1}
 
 
 def instanced(deck):
@@ -31,10 +31,10 @@ def test_one_block_for_each_listed_cell(bench):
 
 
 def test_every_library_cell_with_a_bench_gets_a_deck():
-    benched = [cell for cell in library.CELLS if cell.bench is not None]
+    benched = [cell for cell in library.CELLS if cell.benches]
     assert sorted(cell.name for bench in decks.BENCHES for cell in decks.cells_of(bench)) == sorted(
-        cell.name for cell in benched)
-    assert {cell.bench for cell in benched} == set(decks.BENCHES)
+        cell.name for cell in benched for _ in cell.benches)
+    assert {bench for cell in benched for bench in cell.benches} == set(decks.BENCHES)
 
 
 def test_a_new_cell_needs_no_deck_line():
@@ -50,7 +50,7 @@ def test_refuses_a_cell_with_no_template():
 
 
 def test_refuses_a_cell_of_another_bench():
-    with pytest.raises(DeckError, match="has no block in the mirror template; its bench is leaf_res"):
+    with pytest.raises(DeckError, match="has no block in the mirror template; its benches are leaf_res"):
         decks.render("mirror", decks.cells_of("leaf_res")[:1])
 
 

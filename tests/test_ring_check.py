@@ -16,8 +16,10 @@ SINGLE = dataclasses.replace(INTERDIGITATED, name="nfet_single", rows=("DAAAAD",
 
 
 def build(placement, folder):
-    """Write the placement's GDS into folder and return the layout."""
-    layout = library.layout_of(library.TiledArray(placement))
+    """Write the placement's GDS into folder, through its library cell where it has one, and return the layout."""
+    cell = next((cell for cell in library.CELLS if getattr(cell, "placement", None) == placement),
+                library.TiledArray(placement))
+    layout = library.layout_of(cell)
     layout.write(str(folder / f"{placement.name}.gds"))
     print(f"built {placement.name} in {folder}")
     return layout

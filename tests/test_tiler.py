@@ -11,7 +11,7 @@ from wadtile import library, tech, tiler
 from wadtile.leaves.mos import MosFinger
 
 ROOT = Path(__file__).resolve().parent.parent
-ARRAYS = [pytest.param(placement, id=placement.name) for placement in library.PLACEMENTS]
+ARRAYS = [pytest.param(placement, id=placement.name) for placement in library.ARRAYS + library.MIRRORS]
 
 
 def flipped(placement):

@@ -8,8 +8,12 @@ from wadtile import library, netlist
 from wadtile.mirror import UNIT_CURRENT
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "benches" / "templates"
-BENCHES = ("leaf_mos", "leaf_res", "leaf_mim", "mirror")
+BENCHES = ("leaf_mos", "leaf_res", "leaf_mim", "mirror", "string", "tap_settling")
 POINTS = ("sat", "lin", "full")
+
+# The specification's LSB of a DAC tap at 1.8 V, and the load of one DAC tree
+LSB = 3.125e-3
+TREE_LOAD = 10e-15
 
 
 class DeckError(ValueError):
@@ -32,10 +36,11 @@ def render(bench, cells, folder=TEMPLATES):
     if not cells:
         raise DeckError(f"bench {bench}: no cell to write a deck for")
     for cell in cells:
-        if cell.bench is None:
+        if not cell.benches:
             raise DeckError(f"cell {cell.name} has no bench template; no bench measures a {type(cell).__name__}")
-        if cell.bench != bench:
-            raise DeckError(f"cell {cell.name} has no block in the {bench} template; its bench is {cell.bench}")
+        if bench not in cell.benches:
+            raise DeckError(
+                f"cell {cell.name} has no block in the {bench} template; its benches are {', '.join(cell.benches)}")
     names = [cell.name for cell in cells]
     for name in sorted({name for name in names if names.count(name) > 1}):
         raise DeckError(f"bench {bench}: cell {name} is listed twice")
@@ -43,6 +48,9 @@ def render(bench, cells, folder=TEMPLATES):
         template = environment(folder).get_template(f"{bench}.sp.j2")
         return template.render(
             cells=cells,
+            nodes={cell.name: deck_nodes(cell) for cell in cells if isinstance(cell, library.TiledString)},
+            lsb=f"{LSB:g}",
+            tree_load=f"{TREE_LOAD:g}",
             points=POINTS,
             unit_current=f"{UNIT_CURRENT:g}",
             mos_line=netlist.mos_line,
@@ -55,8 +63,22 @@ def render(bench, cells, folder=TEMPLATES):
         raise DeckError(f"bench {bench}: template {bench}.sp.j2 fails: {error}") from None
 
 
+def deck_nodes(cell):
+    """The deck's node for each port of a string: 0 at its start, top_CELL at its end, t_CELL_TAP between."""
+    string = cell.placement
+    nodes = {}
+    for port in cell.ports:
+        if port == string.supply:
+            nodes[port] = "0"
+        elif string.taps[port] == string.units:
+            nodes[port] = f"top_{cell.name}"
+        else:
+            nodes[port] = f"t_{cell.name}_{port}".lower()
+    return nodes
+
+
 def cells_of(bench, cells=library.CELLS):
-    return [cell for cell in cells if cell.bench == bench]
+    return [cell for cell in cells if bench in cell.benches]
 
 
 def write(folder):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from wadtile import mirror, netlist, tech, tiler
+from wadtile import ladder, mirror, netlist, tech, tiler
 from wadtile.leaves.catalog import LEAVES
 from wadtile.leaves.mim import MimUnit
 from wadtile.leaves.mos import MosFinger
@@ -17,7 +17,7 @@ from wadtile.placement import RING_OF, Placement
 class RingedMos:
     """A MOS finger leaf inside the guard ring that ties its body."""
 
-    bench = "leaf_mos"
+    benches = ("leaf_mos",)
 
     mos: MosFinger
 
@@ -40,7 +40,7 @@ class RingedMos:
 class RingedResistor:
     """A resistor segment inside a p+ ring, which ties the model's body terminal."""
 
-    bench = "leaf_res"
+    benches = ("leaf_res",)
 
     segment: ResistorSegment
 
@@ -63,7 +63,7 @@ class RingedResistor:
 class MimCell:
     """A MIM unit on its own."""
 
-    bench = "leaf_mim"
+    benches = ("leaf_mim",)
 
     unit: MimUnit
 
@@ -86,7 +86,7 @@ class MimCell:
 class LoneRing:
     """A guard ring on its own, with its tap as pin B."""
 
-    bench = None
+    benches = ()
 
     ring: GuardRing
 
@@ -109,7 +109,7 @@ class LoneRing:
 class TiledArray:
     """A matched array: GDS from the tiler and SPICE from the netlister, both read from one placement."""
 
-    bench = None
+    benches = ()
 
     placement: Placement
 
@@ -132,7 +132,7 @@ class TiledArray:
 class MirrorArray(TiledArray):
     """A 1:M current mirror from the mirror generator."""
 
-    bench = "mirror"
+    benches = ("mirror",)
 
     @property
     def kind(self):
@@ -141,6 +141,36 @@ class MirrorArray(TiledArray):
     @property
     def ratio(self):
         return self.placement.count(mirror.OUTPUT) // self.placement.count(mirror.REFERENCE)
+
+
+@dataclass(frozen=True)
+class TiledString:
+    """A reference string: GDS from the string tiler and SPICE from the netlister.
+
+    dac names its DAC taps from the lowest, bias the tap that sets the V2I
+    current, and mid the mid-supply tap, which the benches judge.
+    """
+
+    benches = ("string", "tap_settling")
+
+    placement: ladder.StringPlacement
+    dac: tuple
+    bias: str
+    mid: str
+
+    @property
+    def name(self):
+        return self.placement.name
+
+    @property
+    def ports(self):
+        return self.placement.ports
+
+    def draw(self, cell):
+        tiler.draw_string(self.placement, cell)
+
+    def spice(self):
+        return netlist.string_subckt(self.placement)
 
 
 def ringed(leaf):
@@ -183,14 +213,23 @@ MIRRORS = (
     mirror.mirror("nfet_mirror_1to2", "nfet", 2.0, 1.0, 2, 2, contact_columns=2),
 )
 
+# The interpolator's reference string, the one table of its unit and taps.
+# Node n lies n units above VSS, 3.125 mV each at 1.8 V. VCTRL is DAC tap 16.
+STRING_DAC = ladder.dac_taps(232)
+STRING = ladder.reference_string(
+    "reference_string", width=5.73, length=0.51, units=576, columns=29,
+    taps={**STRING_DAC, "VBIAS": 256, "VMID": 288},
+)
+
 # Every placement that the tiler draws, which the ring check reads
-PLACEMENTS = ARRAYS + MIRRORS
+PLACEMENTS = ARRAYS + MIRRORS + (STRING,)
 
 CELLS = (
     tuple(ringed(leaf) for leaf in LEAVES.values())
     + (LoneRing(GuardRing("ptap", 3.0, 2.0)), LoneRing(GuardRing("ntap", 3.0, 2.0)))
     + tuple(TiledArray(placement) for placement in ARRAYS)
     + tuple(MirrorArray(placement) for placement in MIRRORS)
+    + (TiledString(STRING, dac=tuple(STRING_DAC), bias="VBIAS", mid="VMID"),)
 )
 
 

@@ -3,8 +3,9 @@
 import klayout.db as db
 
 from wadtile import tech
-from wadtile.leaves.ring import draw_ring, ring_clearance
+from wadtile.leaves.ring import draw_ring, resistor_ring_clearance, ring_clearance, ring_width
 from wadtile.leaves.shapes import label, on_grid
+from wadtile.placement import DUMMY, PlacementError
 
 # Which way each MOS pin leaves its unit. D is the bus above the diffusion
 # and rises to the channel above the row. G and S fall to the channel below.
@@ -219,3 +220,160 @@ def draw_stub(put, left, bus, track_bottom):
     put("met1", met1_around(bus_via))
     put("via", track_via)
     put("met2", met2_around(bus_via) + met2_around(track_via))
+
+
+# String tiler
+
+# Width above which met1 is wide and keeps 0.28 um to its neighbours (m1.3ab)
+WIDE_METAL_UM = 3.0
+
+def plates_of(segment, layout):
+    """The leaf drawn once as a cell, its poly strip, and the met1 plates of its lower and upper heads.
+
+    The leaf's pin labels are removed, because the string's taps replace them.
+    """
+    cell = layout.create_cell(f"{segment.name}_unit")
+    strip = segment.draw(cell)
+    pin_layer = layout.layer(*tech.LAYERS["met1_pin"])
+    boxes = [shape.box for shape in cell.shapes(pin_layer).each(db.Shapes.SBoxes)]
+    plates = {}
+    for shape in cell.shapes(pin_layer).each(db.Shapes.STexts):
+        plates[shape.text.string] = next(box for box in boxes if box.contains(shape.text.trans.disp))
+    for name in ("met1_pin", "met1_label"):
+        cell.shapes(layout.layer(*tech.LAYERS[name])).clear()
+    return cell, strip, (plates["R0"], plates["R1"])
+
+
+def bridge(first, second):
+    """Met1 that joins two plates across the gap between them.
+
+    A bridge between plates side by side is as tall as the plates. One
+    between plates one above the other is kept under the 3 um at which met1
+    counts as wide, centred on their facing sides, because the two plates
+    with a full-width bridge would form wide metal and need 0.28 um to their
+    neighbours (m1.3ab).
+    """
+    if first.right < second.left or second.right < first.left:
+        low, high = sorted((first, second), key=lambda box: box.left)
+        return db.Box(low.right, max(low.bottom, high.bottom), high.left, min(low.top, high.top))
+    low, high = sorted((first, second), key=lambda box: box.bottom)
+    left, right = max(low.left, high.left), min(low.right, high.right)
+    grid = tech.dbu(tech.GRID_UM)
+    half = min(right - left, tech.dbu(WIDE_METAL_UM) - 2 * grid) // 2 // grid * grid
+    middle = (left + right) // 2 // grid * grid
+    return db.Box(middle - half, low.top, middle + half, high.bottom)
+
+
+def draw_string(placement, cell):
+    """Draw the string of placement into cell, flat, and return the box that its ring clears."""
+    layout = cell.layout()
+
+    def put(name, box):
+        cell.shapes(layout.layer(*tech.LAYERS[name])).insert(box)
+
+    rule = tech.rule
+    unit_cell, strip, (lower, upper) = plates_of(placement.unit, layout)
+    pitch_x = strip.width() + rule("poly.2")
+    pitch_y = strip.height() + rule("poly.2")
+    bottom_up = list(reversed(placement.rows))
+
+    # place every unit and dummy
+    def shift(row, column):
+        return db.Vector(column * pitch_x - strip.left, row * pitch_y - strip.bottom)
+
+    for row, letters in enumerate(bottom_up):
+        for column in range(len(letters)):
+            cell.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(shift(row, column))))
+
+    def plate(place, head):
+        return (lower if head == "R0" else upper).moved(shift(*place))
+
+    # join the units in string order
+    places = placement.path()
+    rising = placement.rising()
+    joins = []
+    for index, (place, following) in enumerate(zip(places, places[1:])):
+        head = "R1" if rising[index] else "R0"
+        following_head = head if following[0] == place[0] else "R0"
+        first, second = plate(place, head), plate(following, following_head)
+        put("met1", bridge(first, second))
+        joins.append((first, second))
+    start = plate(places[0], "R0")
+    end = plate(places[-1], "R1" if rising[-1] else "R0")
+
+    # tie the dummies to the ring, and the string's start to the first dummy
+    dummies = [(row, column) for row, letters in enumerate(bottom_up)
+               for column, letter in enumerate(letters) if letter == DUMMY]
+    dummy_set = set(dummies)
+    for row, column in dummies:
+        for head in ("R0", "R1"):
+            if (row, column + 1) in dummy_set:
+                put("met1", bridge(plate((row, column), head), plate((row, column + 1), head)))
+    left_dummy = (places[0][0], places[0][1] - 1)
+    if left_dummy not in dummy_set:
+        raise PlacementError(f"string {placement.name}: the first unit has no dummy on its left to tie it to the supply")
+    put("met1", bridge(start, plate(left_dummy, "R0")))
+
+    # Cover the whole array with one npc, since the units' own npc would
+    # leave gaps of 0.02 um between neighbours (npc.2)
+    drawn = db.Box()
+    for row, letters in enumerate(bottom_up):
+        for column in range(len(letters)):
+            drawn += strip.moved(shift(row, column))
+    put("npc", drawn.enlarged(rule("rpm.5"), rule("rpm.5")))
+    inner = draw_ring(cell, "ptap", drawn, resistor_ring_clearance(), pin=None)
+    grid = tech.dbu(tech.GRID_UM)
+    for row, letters in enumerate(bottom_up):
+        for column in (0, len(letters) - 1):
+            if letters[column] != DUMMY:
+                continue
+            for head in ("R0", "R1"):
+                box = plate((row, column), head)
+                edge = inner.left - grid if column == 0 else inner.right + grid
+                put("met1", db.Box(min(edge, box.left), box.bottom, max(edge, box.right), box.top))
+
+    # label both ends on their plates
+    label(cell, placement.supply, start)
+    top_tap = placement.node_name(placement.units)
+    label(cell, top_tap, end)
+
+    # run each inner tap down on met2 past the ring
+    ring_bottom = inner.bottom - ring_width()
+    line_bottom = ring_bottom - rule("m2.2") - stub_width()
+    used = []
+    for tap in placement.ports:
+        node = placement.taps[tap]
+        if node in (0, placement.units):
+            continue
+        first, second = joins[node - 1]
+        via = tap_via(first, second, used)
+        used.append(via.left)
+        put("via", via)
+        put("met1", met1_around(via))
+        line = db.Box(via.left - rule("m2.4"), line_bottom, via.right + rule("m2.4"), via.top + rule("m2.5"))
+        put("met2", line)
+        label(cell, tap, db.Box(line.left, line_bottom, line.right, line_bottom + stub_width()), layer="met2")
+
+    cell.flatten(-1, True)
+    return drawn
+
+
+def tap_via(first, second, used):
+    """A via on one of the two plates of a join, at the free track nearest the join's centre.
+
+    Every tap runs down to the same edge, so no two taps may share a track.
+    """
+    grid = tech.dbu(tech.GRID_UM)
+    inset = tech.rule("via.5a")
+    centre = (first.center().x + second.center().x) // 2
+    candidates = []
+    for plate in (first, second):
+        low = -(-(plate.left + inset) // grid) * grid
+        high = (plate.right - inset - via_size()) // grid * grid
+        for left in range(low, high + 1, grid):
+            candidates.append((abs(left + via_size() // 2 - centre), left, plate))
+    for _, left, plate in sorted(candidates):
+        if all(abs(left - other) >= stub_pitch() for other in used):
+            y = on_grid(plate.center()).y - via_size() // 2 // grid * grid
+            return db.Box(left, y, left + via_size(), y + via_size())
+    raise PlacementError("no free met2 track is left on a join for its tap")

@@ -35,13 +35,14 @@ def region(layout, name):
 
 
 def ring_fault(layout):
-    """Why no closed ring of tap surrounds every gate of the layout, or None when one does.
+    """Why no closed ring of tap surrounds every device of the layout, or None when one does.
 
-    A gate is diff under poly. A ring surrounds the gates when one of the
-    holes of a merged tap polygon holds all of them.
+    A device is a gate, diff under poly, or a resistor body, poly under the
+    poly resistor marker. A ring surrounds the devices when one of the holes
+    of a merged tap polygon holds all of them.
     """
-    gates = region(layout, "diff") & region(layout, "poly")
-    if gates.is_empty():
+    devices = (region(layout, "diff") & region(layout, "poly")) + (region(layout, "poly") & region(layout, "poly_res"))
+    if devices.is_empty():
         return "no device found in the layout"
     taps = list(region(layout, "tap").each())
     if not taps:
@@ -49,7 +50,7 @@ def ring_fault(layout):
     for polygon in taps:
         for index in range(polygon.holes()):
             hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
-            if (gates - hole).is_empty():
+            if (devices - hole).is_empty():
                 return None
     return "no closed loop of tap holds all its devices"
 

@@ -19,6 +19,7 @@ LEAVES = {leaf.name: leaf for leaf in (
     ResistorSegment(2.85, 0.65),
     ResistorSegment(2.85, 5.0),
     ResistorSegment(5.73, 1.0),
+    ResistorSegment(5.73, 0.51),
     MimUnit(5.4, 5.4),
     MimUnit(10.0, 6.0),
 )}

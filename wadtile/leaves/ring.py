@@ -70,7 +70,11 @@ class GuardRing:
         return f"{self.kind}_ring_{size_name(self.inner_width)}x{size_name(self.inner_height)}"
 
     def draw(self, cell, origin=(0, 0), pin="B"):
-        """Draw the ring into cell with its inner box's lower left corner at origin (dbu)."""
+        """Draw the ring into cell with its inner box's lower left corner at origin (dbu).
+
+        The bottom side carries pin, unless pin is None, where the cell
+        labels its supply elsewhere on the ring's net.
+        """
         layout = cell.layout()
 
         def shapes(name):
@@ -105,7 +109,8 @@ class GuardRing:
                     for x in (outer.left + edge, inner.right + edge):
                         shapes(layer).insert(db.Box(x, y, x + size, y + size))
 
-        label(cell, pin, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
+        if pin is not None:
+            label(cell, pin, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
         return outer
 
 
