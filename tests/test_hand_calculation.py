@@ -1,4 +1,4 @@
-"""Hand calculations of the resistor, MIM and mirror benches."""
+"""Hand calculations of the resistor, MIM, mirror and string benches."""
 
 import subprocess
 from pathlib import Path
@@ -14,6 +14,9 @@ CORNER = "tt_hot"
 TEMPERATURE = 125.0
 TOLERANCE = 0.01
 STRING_UNIT = "res_high_po_w2p85_l0p65"
+REFERENCE_STRING = library.STRING
+CELL_OF_STRING = next(cell for cell in library.CELLS if cell.name == REFERENCE_STRING.name)
+TREE_LOAD = 10e-15
 BANK_UNIT = "mim_w5p4_l5p4"
 RESISTORS = {cell.segment.name: cell.segment for cell in library.CELLS if isinstance(cell, library.RingedResistor)}
 UNITS = {cell.unit.name: cell.unit for cell in library.CELLS if isinstance(cell, library.MimCell)}
@@ -58,18 +61,44 @@ def parse_figures(text, bench, corner):
     return figures
 
 
+def run_log_figures(path):
+    """Every figure that a run's log prints as 'name = value', each name with its values in order.
+
+    A missing log, or a figure line whose value is not a number, fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no run log at {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals or not name.isidentifier():
+            continue
+        try:
+            figures.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise ValueError(f"unparsed value in {line!r} of {path}") from None
+    return figures
+
+
 def agrees(measured, hand, tolerance=TOLERANCE):
     """Whether a measured figure lies within tolerance of the hand value, as a fraction."""
     return abs(measured / hand - 1) <= tolerance
 
 
-def run_bench(bench):
+def simulate(bench):
+    """Run bench once at tt_hot without mismatch and return what signoff sim prints."""
     print(f"signoff sim signoff/library.toml {bench} --corner {CORNER} --samples 0")
     result = subprocess.run(["signoff", "sim", "signoff/library.toml", bench, "--corner", CORNER, "--samples", "0"],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-2000:])
     assert result.returncode == 0, f"signoff sim {bench} exited {result.returncode}: {result.stderr[-2000:]}"
-    return parse_figures(result.stdout, bench, CORNER)
+    return result.stdout
+
+
+def run_bench(bench):
+    """The figures of one run of bench at tt_hot without mismatch, as signoff sim prints them."""
+    return parse_figures(simulate(bench), bench, CORNER)
 
 
 @pytest.fixture(scope="module")
@@ -165,3 +194,68 @@ def test_parse_figures():
 def test_parse_figures_refuses(text, message):
     with pytest.raises(ValueError, match=message):
         parse_figures(text, "leaf_res", "tt_hot")
+
+
+@pytest.fixture(scope="module")
+def string_figures():
+    simulate("string")
+    return run_log_figures(ROOT / "build/signoff/library.sim.string/spec/string" / CORNER / "run.log")
+
+
+@pytest.fixture(scope="module")
+def settling_figures():
+    simulate("tap_settling")
+    return run_log_figures(ROOT / "build/signoff/library.sim.tap_settling/spec/tap_settling" / CORNER / "run.log")
+
+
+def unit_ohms():
+    unit = REFERENCE_STRING.unit
+    return res_high_po_ohms(unit.width, unit.length, TEMPERATURE)
+
+
+def test_string_current_against_the_model(string_figures):
+    hand = 1.8 / (REFERENCE_STRING.units * unit_ohms()) * 1e6
+    measured, = string_figures[f"string_current_ua_{REFERENCE_STRING.name}"]
+    print(f"string current: hand {hand:.3f} uA from {unit_ohms():.2f} ohm a unit, extracted {measured:.3f} uA")
+    assert agrees(measured, hand)
+
+
+@pytest.mark.parametrize("tap", CELL_OF_STRING.dac + (CELL_OF_STRING.bias, CELL_OF_STRING.mid))
+def test_tap_voltage_is_its_fraction_of_vdd(string_figures, tap):
+    node = REFERENCE_STRING.taps[tap]
+    hand = 1.8 * node / REFERENCE_STRING.units
+    measured, = string_figures[f"tap_v_{REFERENCE_STRING.name}_{tap}"]
+    print(f"{tap} at node {node}: hand {hand:.5f} V, extracted {measured:.5f} V")
+    assert abs(measured - hand) <= 1e-3
+
+
+def test_tap_time_constants_against_the_divider(settling_figures):
+    units = REFERENCE_STRING.units
+    measured = settling_figures[f"tap_tau_ns_{REFERENCE_STRING.name}"]
+    assert len(measured) == len(CELL_OF_STRING.dac)
+    for tap, tau in zip(CELL_OF_STRING.dac, measured):
+        node = REFERENCE_STRING.taps[tap]
+        hand = unit_ohms() * node * (units - node) / units * TREE_LOAD * 1e9
+        print(f"{tap}: hand {hand:.5f} ns, extracted {tau:.5f} ns")
+        assert agrees(tau, hand)
+
+
+def test_reversed_taps_miss_the_divider():
+    units = REFERENCE_STRING.units
+    low, high = (REFERENCE_STRING.taps[tap] for tap in (CELL_OF_STRING.dac[0], CELL_OF_STRING.dac[-1]))
+    assert not agrees(low * (units - low), high * (units - high))
+
+
+def test_run_log_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\ntap_tau_ns_a = 0.1\nnoise line = text here\ntap_tau_ns_a = 0.2\ncurrent = 3e-05\n")
+    assert run_log_figures(log) == {"tap_tau_ns_a": [0.1, 0.2], "current": [3e-05]}
+
+
+def test_run_log_figures_refuses(tmp_path):
+    with pytest.raises(ValueError, match="no run log"):
+        run_log_figures(tmp_path / "missing.log")
+    log = tmp_path / "run.log"
+    log.write_text("tap_tau_ns_a = 0.1x\n")
+    with pytest.raises(ValueError, match="unparsed value"):
+        run_log_figures(log)

@@ -62,7 +62,9 @@ class StringPlacement:
         for tap, node in self.taps.items():
             if not NET_NAME.match(tap):
                 raise PlacementError(f"string {name}: tap name {tap!r} is not a SPICE node name")
-            if not isinstance(node, int) or isinstance(node, bool) or not 0 <= node <= units:
+            if not isinstance(node, int) or isinstance(node, bool):
+                raise PlacementError(f"string {name}: tap {tap} at node {node!r} is not a whole node number")
+            if not 0 <= node <= units:
                 raise PlacementError(
                     f"string {name}: tap {tap} at node {node!r} lies outside the string, whose nodes are "
                     f"0 to {units}")

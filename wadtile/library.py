@@ -214,8 +214,9 @@ MIRRORS = (
 )
 
 # The interpolator's reference string, the one table of its unit and taps.
-# Node n lies n units above VSS, 3.125 mV each at 1.8 V. VCTRL is DAC tap 16.
-STRING_DAC = ladder.dac_taps(232)
+# Node n lies n units above VSS, 3.125 mV each at 1.8 V. VCTRL is DAC tap 16,
+# at 0.747 V, the middle of the window that design review R41 leaves RAMP.
+STRING_DAC = ladder.dac_taps(239)
 STRING = ladder.reference_string(
     "reference_string", width=5.73, length=0.51, units=576, columns=29,
     taps={**STRING_DAC, "VBIAS": 256, "VMID": 288},

@@ -132,8 +132,6 @@ def flatten(blocks, top, source="netlist"):
 
     def expand(name, nodes, path, trail):
         ports, devices = blocks[name]
-        if len(nodes) != len(ports):
-            raise NetlistError(f"{source}: {trail} calls {name} with {len(nodes)} nodes for its {len(ports)} ports")
         outer = dict(zip(ports, nodes))
         found = []
         for index, (model, inner, parameters) in enumerate(devices, 1):
@@ -141,10 +139,13 @@ def flatten(blocks, top, source="netlist"):
             if model not in blocks:
                 found.append((model, mapped, parameters))
                 continue
-            if model == name or model in trail.split(" > "):
+            if model in trail.split(" > "):
                 raise NetlistError(f"{source}: subcircuit {model} calls itself through {trail}")
             if parameters:
                 raise NetlistError(f"{source}: call {index} of {name} passes parameters to {model}")
+            if len(mapped) != len(blocks[model][0]):
+                raise NetlistError(
+                    f"{source}: {name} calls {model} with {len(mapped)} nodes for its {len(blocks[model][0])} ports")
             found += expand(model, mapped, f"{path}X{index}/", f"{trail} > {model}")
         return found
 

@@ -1,7 +1,7 @@
 * Reference netlist of the interpolator's reference string, written from its
 * intent: 576 identical res_high_po units of 5.73 um by 0.51 um from VSS to
-* VDD, 3.125 mV each at 1.8 V. The DAC taps V0 to V32 lie at nodes 216 to
-* 248, one unit apart, with VCTRL in the place of V16 at node 232. VBIAS
+* VDD, 3.125 mV each at 1.8 V. The DAC taps V0 to V32 lie at nodes 223 to
+* 255, one unit apart, with VCTRL in the place of V16 at node 239. VBIAS
 * lies at node 256 and the mid-supply tap VMID at node 288. Every body is on
 * VSS, and the 44 dummies have all three terminals on VSS.
 *
@@ -54,11 +54,14 @@ X2 M B VSS run128
 
 .subckt reference_string VSS V0 V1 V2 V3 V4 V5 V6 V7 V8 V9 V10 V11 V12 V13 V14 V15
 + VCTRL V17 V18 V19 V20 V21 V22 V23 V24 V25 V26 V27 V28 V29 V30 V31 V32 VBIAS VMID VDD
-* VSS to V0, 216 units
+* VSS to V0, 223 units
 XA1 VSS A1 VSS run128
 XA2 A1 A2 VSS run64
 XA3 A2 A3 VSS run16
-XA4 A3 V0 VSS run8
+XA4 A3 A4 VSS run8
+XA5 A4 A5 VSS run4
+XA6 A5 A6 VSS run2
+XA7 A6 V0 VSS unit
 * V0 to V32, one unit between neighbouring taps
 XB0 V0 V1 VSS unit
 XB1 V1 V2 VSS unit
@@ -92,8 +95,8 @@ XB28 V28 V29 VSS unit
 XB29 V29 V30 VSS unit
 XB30 V30 V31 VSS unit
 XB31 V31 V32 VSS unit
-* V32 to VBIAS, 8 units
-XC1 V32 VBIAS VSS run8
+* V32 to VBIAS, one unit
+XC1 V32 VBIAS VSS unit
 * VBIAS to VMID, 32 units
 XD1 VBIAS VMID VSS run32
 * VMID to VDD, 288 units
