@@ -17,7 +17,9 @@ rule changes of R19 to R23 and R27 to R30 are carried into the same section
 
 Rows R18, R31 and R32 are findings of the library's own leaf benches, R33
 is a finding of its first matched arrays, and R34 is a finding of its mirror
-arrays.
+arrays. R44 and R45 are findings of its reference string. Rows R35 to R43
+are the findings of the reviews after the mirror arrays in "Design review of
+the architecture", and their fixes are in the plan.
 
 Each row names the test or run that must judge its fix. The rows that judge
 R12 to R17, R19 to R23 and R27 to R29 are the project's own rows in
@@ -526,3 +528,226 @@ work starts, and its findings are added here as new rows.
        ``area_um2`` of the mirrors and the ``mirror`` rows. Then the
        sizing script's tables, ``make sizing``, not built yet.
      - Open. Measured, no fix.
+   * - R35. Cascoded source and sink leave the triangle no room
+     - At ss and -40 C the pfet output unit of the library's 1:16 mirror,
+       3 by 5 um at 6.25 uA, needs 0.60 V across it to hold its current
+       within 1 %, and the nfet unit of 2 by 6 um needs 0.53 V. With a
+       cascode of about 0.25 V and a steering switch on each side, RAMP
+       would have to stay above about 0.83 V and below about 0.85 V. The
+       200 mV triangle cannot fit in that window.
+     - High
+     - The sizing script either shows cascodes built from units of lower
+       overdrive and the same mismatch, with their area, or leaves the
+       cascodes out. Without them the long units change their current by
+       about 0.1 % over 200 mV at the same corner. The sizing script
+       computes the step that the steered drain puts on RAMP at each turn,
+       and ``ramp`` prints it.
+     - The headroom table of the sizing script (``make sizing``, a later
+       issue) at every corner, then ``ramp``. Both stand on
+       ``signoff/pending``. Not run yet.
+     - Fix in the plan. Sizing script and bench not built.
+   * - R36. An nfet follower and single-nfet DAC trees cannot share a tap
+       level
+     - At ss and -40 C an nfet_01v8 follower of 4 by 0.5 um at 10 uA, with
+       its body at VSS, drops 0.78 V, so RAMP must stay above about 1.0 V
+       to leave room for the follower's current source. An nfet_01v8 tree
+       switch with its gate at VDD is 4.6 MOhm at 1.05 V and 55 kOhm at
+       0.9 V, and a chain of five cannot settle a tap within one period. A
+       pfet_01v8 follower rises by 1.25 V and runs out of room below VDD.
+     - High
+     - The MOS leaf gains the kit's lvt devices where the sizing script
+       needs them. A pfet_01v8_lvt follower in its own well rises 0.76 V,
+       which puts RAMP below about 0.85 V, and a single nfet switch on a
+       tap at 0.72 V is 3.7 kOhm. The sizing script places VCTRL and
+       chooses the kinds of follower and switch from the headroom of each
+       at every corner.
+     - The headroom table of the sizing script, the DAC tree's settling in
+       its block bench, and the row ``code_update`` of ``codes``, which
+       stands on ``signoff/pending``. Not run yet.
+     - Fix in the plan. Sizing script and benches not built.
+   * - R37. The parts of the plan exceed the device budget
+     - Counted at the sizes of the kit's cells and the library's, before
+       fingers are split, the plan's MOS devices come to more than the 900
+       extracted devices allowed for the whole block. The four DAC trees
+       hold 62 nfets each, the output slices four ``dfxtp_1`` of 24 and two
+       ``xor2_1`` of 10, the two mirrors 90 as built, and the counter and
+       decoder about 100, and the fourteen code flip-flops come on top. R42
+       corrects the total to about 1,240.
+     - Medium
+     - The sizing script counts the devices of each block, and the run-time
+       table is planned again from that count before any whole-block bench
+       is added. R42 names the ways to bring the count down.
+     - The device count of the sizing script, then the measured cost of the
+       first extracted block. Not run yet.
+     - Fix in the plan. Sizing script not built.
+   * - R38. The RAMP follower's lag changes across the DAC window
+     - On a 0.2 V/ns triangle, a pfet_01v8_lvt follower of 4 by 0.5 um at
+       10 uA driving 10 fF lags an identical follower on the static DAC
+       level by 84.5 ps at code 0 and 114.8 ps at code 31 at ss and -40 C.
+       The lags are 84.6 and 136.8 ps at tt and 77.0 and 159.0 ps at ff and
+       125 C, because code 0 is crossed 250 ps after the trough turn, before
+       the lag has built up. The boundary step then reads -1.8 to -5.1 LSB
+       and the INL bows by 2 to 5 LSB. A follower of 16 by 0.5 um at 80 uA
+       still changes by 1.4 ps at tt and 3.9 ps at ff and 125 C.
+     - High
+     - The two RAMP followers get local feedback, as in a super source
+       follower, or enough current that their lag changes by at most 1 ps
+       from code 0 to code 31 at every corner. The error budget's
+       comparator line becomes the delay change of the RAMP followers and
+       the comparator over those codes, and the sum stays 0.45 LSB. The
+       power table carries four followers of one circuit at 20 uA each,
+       80 uA in all.
+     - ``comparator`` at codes 0, 1, 16 and 31 with the real followers,
+       then ``codes``. Not run yet.
+     - Fix in the plan. Benches not built.
+   * - R39. The DAC tree and its select cannot settle in one period
+     - At ss and -40 C with VCTRL at 0.70 V, a 31 kOhm tap behind five
+       nfet_01v8 switches of 1 by 0.15 um and a 2:1 select into the
+       follower is stepped by 31 LSB. After a 2 ns preset 14.4 LSB remain
+       at the select, and 2.6 LSB remain on the follower 2 ns later. The
+       late time constant is 0.9 to 1.2 ns where 0.31 ns is allowed, since
+       the rule left out the switches and the real node capacitance. The
+       first edge after a code change misses ``code_update`` by a factor of
+       6 to 26.
+     - High
+     - The settling rule counts the tap, the switches and their switching
+       charge, the charge that the select shares and the capacitance of
+       every node. A higher string current lowers the tap's source
+       resistance, and the idle tree is set as far ahead as it needs, about
+       7 ns for single nfets behind 31 kOhm. The sizing script trades the
+       string current, the switch kind and this latency, and the datasheet
+       states the latency from D to OUT and the least time between code
+       changes. A follower for each tree was also proposed, and R43 gives
+       the reason it is not taken.
+     - The DAC block's settling figure, then the row ``code_update`` of
+       ``codes``, which stands on ``signoff/pending``. Not run yet.
+     - Fix in the plan. Sizing script and benches not built.
+   * - R40. The resume after a freeze misses the steady trough step
+     - With 16 pfet and 16 nfet output units and their drain junctions,
+       steering switches of 8 and 4 um, a C of 500 fF and the dump node at
+       VCTRL, a steady turn at tt puts -9.2 mV on RAMP at the trough and
+       +2.4 mV at the peak, mostly from the switches' gate charge and the
+       charge that the steered drain shares. On a step back from 32 to 31
+       the source rejoins RAMP at mid-level with no voltage across its
+       switch, so the first rise after the freeze sits 4.27 mV (1.41 LSB)
+       low at tt and 3.57 mV (1.18 LSB) low at ss and -40 C. With the servo
+       at 20 ns or slower, the third and fourth edges of an 8 ns dwell still
+       carry more than 1 LSB, and a dither of 31 and 32 builds the shift up
+       to 1.1 to 2.5 LSB. The hold at a step up moves RAMP by only
+       -0.24 mV.
+     - High
+     - A hold at every step back was proposed, but it drops one OUT cycle
+       each time, which is the failing case of R12, so it is not taken. The
+       source's steered node is instead isolated by a cascode, which fits
+       on the source side, or parked during a freeze at the level it meets
+       at a trough. The resume then puts the step of a steady trough turn
+       on RAMP within 0.3 mV.
+     - The figure ``freeze_resume_step`` of ``servo_offset`` on
+       ``ramp_core``, which has no row yet, then the rows ``down_step_dnl``
+       and ``dither_shift``, which stand on ``signoff/pending``. Not run
+       yet.
+     - Fix in the plan. Benches not built.
+   * - R41. The headroom table gave the mirrors at the wrong corner
+     - The mirror units need the most room at ss and 125 C, 0.61 V for the
+       nfet and 0.675 V for the pfet, while the followers are worst at
+       -40 C. RAMP must then lie between 0.61 V plus the sink switch's drop
+       and 0.85 V, and the triangle with its turn steps spans 202 mV, which
+       leaves 38 mV for the sink switch at 100 uA. A 1 um nfet is 3.2 kOhm
+       there, so a 4 um switch drops about 80 mV and closes the window. With
+       VCTRL pinned near 0.75 V the taps reach 0.80 V, where a tree switch
+       is 8.7 kOhm at ss and -40 C.
+     - Medium
+     - The table gives each part at its own worst corner, and the plan
+       states the window. The sink switch is at least about 8.5 um wide, or
+       the sink units are made wider with less overdrive. The sizing script
+       prints the window with the margin of every device at every corner.
+     - The headroom table of the sizing script, then ``ramp`` at six
+       corners. Not run yet.
+     - Fix in the plan. Sizing script and bench not built.
+   * - R42. The device count was understated
+     - Fourteen code flip-flops as ``dfxtp_1`` come to 336 devices rather
+       than 150, which brings the plan's parts to about 1,240 before fingers
+       are split. The single nfet trees were already in the count, so
+       keeping them saves nothing against it. The library's own dynamic
+       flip-flops and dummies only at the row ends bring the count to about
+       1,000. The run-time table comes to 574 core-minutes at 1,240
+       devices, 72 minutes on eight cores, and to about 380 at 1,000
+       devices with reltol 2e-3.
+     - Medium
+     - The plan's count is corrected. The counter and the code registers
+       use the library's own dynamic flip-flops, and the mirrors have
+       dummies only at the row ends. Reltol 2e-3, ``bypass=1`` and 6 ns
+       dwells are each taken only behind its own check, the dwells only
+       where the trees settle within 6 ns. The run-time table is planned
+       again from the sizing script's count before a whole-block bench is
+       added.
+     - The device count of the sizing script, and the run time that
+       ``.ci/run`` prints. Not run yet.
+     - Fix in the plan. Sizing script not built.
+   * - R43. A follower for each DAC tree moves every other code
+     - The fix first proposed for R39 gave each DAC tree its own follower
+       and put the select at the followers' outputs. Two identical
+       pfet_01v8_lvt followers of 4 by 0.5 um at 10 uA, driven from one
+       level, differ by 10.1 mV at one sigma at tt and 27 C and by 8.9 mV
+       at ss and -40 C over 60 pairs with the kit's mismatch, and by 3.9 mV
+       at 16 by 1 um. Each code is served by the tree that was idle when it
+       arrived, so every other code in a sweep moves by that difference
+       over the slope, about 50 ps or 3 LSB at one sigma. The nominal rows
+       run without mismatch and cannot see it.
+     - High
+     - The proposed fix is not taken. Each comparator keeps a single
+       DAC-level follower with the select at its input. The charge that the
+       select shares there settles through the tap and the switches, which
+       the lower source resistance of R39 serves.
+     - ``mismatch``, which stands on ``signoff/pending``, and the DAC
+       block's settling figure at the select. Not run yet.
+     - Fix in the plan. Benches not built.
+   * - R44. The string's own capacitance holds a DAC tree's charge for
+       nanoseconds (library)
+     - A DAC tree of 10 fF switched 31 LSB, from V1 to V32 of the
+       extracted string, is still 0.42 to 0.43 LSB short of V32 2 ns later
+       at every corner, and 0.18 LSB short 8 ns later at tt_hot, against the
+       0.05 LSB of R27. The unloaded tap V0 falls by 0.40 to 0.41 LSB over
+       the same 2 ns, so a tree set on one tap moves the taps that the other
+       trees are reading. Each unit carries the kit model's 1.6 fF of body
+       capacitance and its wiring, so the tree's charge spreads along the
+       whole string and drains through all of it. The tap time constant of
+       R27, at most 0.17 ns, does not show this.
+     - High. The first OUT edge after a code change, and every edge of the
+       other comparator while a tree is set, would carry up to 0.4 LSB.
+     - None in the library, whose string meets its rows. The DAC trees'
+       sizing (the sizing script, issue 16) must count the charge that a
+       tree draws at each change, the time the string takes to return it,
+       and its effect on the taps in use, and must weigh the ways to cut
+       the charge or the string's resistance.
+     - The stretch rows ``step_residual_reference_string`` and
+       ``step_crosstalk_reference_string`` of ``tap_settling`` in
+       ``signoff/library.toml``, within 0.05 LSB. Run by ``signoff run
+       signoff/library.toml`` on issue 9. Then ``code_update``.
+     - Open. Measured, no fix.
+   * - R45. Longer units above the top DAC tap move every tap with
+       temperature (library)
+     - The kit's ``res_high_po`` head has no temperature coefficient and its
+       body 0.514e-3 per degree, and the high and low resistor corners move
+       them by 12.5 % and 13.8 %. The plan's string, 288 units of 2.85 um by
+       0.65 um and 36 units of 2.85 um by 13.99 um above them, puts its DAC
+       taps up to 4.05 LSB from their fraction of VDD (ss_hot) and its
+       mid-supply tap 0.79 % of VDD from VDD / 2, against the string's rows
+       of 0.02 LSB and 0.1 %.
+     - Medium. The DAC steps over VBIAS, which set the delay, are ratios of
+       the matched units and do not move. The rows of the string and the
+       duty servo's reference do.
+     - Identical units from VSS to VDD. The tap time constant of R27 then
+       needs the 5.73 um unit, since a 2.85 um unit of the least length,
+       0.51 um, has 0.33 ns behind V32 at ss_hot by hand. The string of 576
+       units of 5.73 um by 0.51 um takes 18,548 um2 and 30 uA, against the
+       plan's 4,000 um2 with the four DAC trees and 15 uA, and the area
+       table's total rises from 21,400 um2 to about 36,000 um2 before the
+       trees, over the 30,000 um2 of the area row. The sizing script weighs
+       the 2.85 um unit again once R44 has set what a tap must settle.
+     - The study ``benches/review/string_units.py`` for the failing case,
+       then the rows ``taps_reference_string`` and
+       ``mid_tap_reference_string`` of ``string`` and
+       ``tap_tau_reference_string`` of ``tap_settling``. Run by ``signoff
+       run signoff/library.toml`` on issue 9.
+     - Met on the string. Area open for the sizing script.

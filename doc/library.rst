@@ -12,7 +12,8 @@ Run ``make`` from the project's root. It draws every cell of
 ``wadtile/library.py`` with ``klayout.db`` and writes ``build/gds/CELL.gds``
 and ``build/spice/CELL.spice``. The cells are each leaf variant of
 ``wadtile/leaves/catalog.py`` in its ring, the two lone rings, the
-demonstration arrays of ``ARRAYS`` and the mirrors of ``MIRRORS``. Both
+demonstration arrays of ``ARRAYS``, the mirrors of ``MIRRORS`` and the
+reference string ``STRING``. Both
 views come from one set of parameters, so a size changed in one place
 changes both. The same step writes each bench deck to
 ``build/benches/BENCH.sp`` from the cell list (see Bench decks).
@@ -148,10 +149,9 @@ spacing to tap (poly.9) and the implant spacing (nsd.2) between the
 segment's p+ implant and the ring's.
 
 The heads set most of a short segment's area. The reference string's unit,
-2.85 um by 0.65 um, has a body of 1.85 um2 and a poly strip of 2.85 um by
-4.81 um. That unit comes from finding R27 of "Design review of the
-architecture", which made the earlier unit of about 3 to 5 um2 shorter and
-wider so that a tap settles within one period.
+5.73 um by 0.51 um, has a body of 2.92 um2 and a poly strip of 5.73 um by
+4.67 um. Section Reference string tells why it is the widest and shortest
+segment the kit allows.
 
 MIM unit leaf
 -------------
@@ -336,10 +336,12 @@ Ring check
 
 DRC and extraction cannot see a missing guard ring. ``make ring-check`` runs
 ``wadtile.checks.rings`` on ``build/gds``. An array is matched when its
-pattern holds two or more device groups, whatever its ``ring`` field says.
-For each matched array the check reads the built GDS and looks for a merged
-tap polygon with a hole that holds every gate, where a gate is diff under
-poly. It prints one line per array and a count.
+pattern holds two or more device groups, whatever its ``ring`` field says,
+and a reference string is always matched, since every unit is matched to
+every other. For each matched array the check reads the built GDS and
+looks for a merged tap polygon with a hole that holds every device, where a
+device is a gate, diff under poly, or a resistor body, poly under the poly
+resistor marker. It prints one line per array and a count.
 
 .. list-table::
    :header-rows: 1
@@ -347,9 +349,10 @@ poly. It prints one line per array and a count.
    * - line
      - meaning
    * - ``closed ring NAME``
-     - a closed tap loop holds every gate
+     - a closed tap loop holds every device
    * - ``open ring NAME: REASON``
-     - no tap, no closed loop, a gate outside every loop, or no gate at all
+     - no tap, no closed loop, a device outside every loop, or no device at
+       all
    * - ``cannot check NAME: REASON``
      - the GDS is missing, unreadable or has more than one top cell
    * - ``single group NAME: not matched, no ring needed``
@@ -573,14 +576,349 @@ above the outputs' average, and the gate that it sets would let the outputs
 carry a little more. This cause is reasoned from the layout and was not
 measured apart.
 
+Reference string
+----------------
+
+The reference string is the interpolator's second composite. It is one
+string of identical ``res_high_po`` units from VSS to VDD, and its taps give
+VBIAS, the mid-supply tap VMID and the 33 DAC taps, whose middle tap is
+VCTRL. Each unit drops 3.125 mV at 1.8 V, one LSB of a DAC tap, so the
+string holds 576 units. Node n lies n units above VSS.
+
+Generator
+~~~~~~~~~
+
+``wadtile.ladder.reference_string`` writes the placement description of a
+string, and the string tiler and the netlister make its GDS and SPICE from
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``name``
+     - the cell's name
+   * - ``width``, ``length``
+     - the unit, which must be a resistor leaf of
+       ``wadtile/leaves/catalog.py`` so that it is signed off on its own
+   * - ``units``
+     - the number of units from VSS to VDD, 2 or more
+   * - ``columns``
+     - units in a row, an odd number
+   * - ``taps``
+     - each inner tap's name and node; ``ladder.dac_taps(centre)`` gives the
+       33 DAC taps V0 to V32 one node apart about ``centre``, with VCTRL in
+       the place of V16
+
+The generator adds VSS at node 0 and VDD at the last node. It refuses each
+of these with a ``StringError`` that names the string.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - example
+   * - a tap outside the string
+     - a node below 0 or above the unit count, or one that is not a whole
+       number
+   * - two taps on one node
+     - VBIAS at node 255, where V32 is
+   * - an end given as an inner tap
+     - VDD in ``taps``
+   * - a unit that the kit does not model or the catalogue does not hold
+     - a width of 3.0 um, or 5.73 um by 0.6 um
+   * - an even column count, no column, or fewer than two units
+     -
+
+The interpolator's string is ``STRING`` in ``wadtile/library.py``, and its
+call there is the one table of the unit and the taps. The sizing script of
+a later issue may move both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap
+     - node
+     - voltage at 1.8 V
+   * - VSS
+     - 0
+     - 0
+   * - V0 to V15
+     - 223 to 238
+     - 0.6969 V to 0.7438 V
+   * - VCTRL, DAC tap 16
+     - 239
+     - 0.7469 V
+   * - V17 to V32
+     - 240 to 255
+     - 0.7500 V to 0.7969 V
+   * - VBIAS
+     - 256
+     - 0.8000 V
+   * - VMID
+     - 288
+     - 0.9000 V
+   * - VDD
+     - 576
+     - 1.8 V
+
+VCTRL sits at the middle of the window that design review R41 leaves RAMP,
+from about 0.65 V to 0.85 V, and VBIAS at unit 256 as the plan starts it.
+
+Placement description
+~~~~~~~~~~~~~~~~~~~~~
+
+``wadtile.ladder.StringPlacement`` holds the grid and the taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - ``rows``
+     - the grid, top row first, with ``R`` for a unit and ``D`` for a dummy
+   * - ``leaf``
+     - the unit, by its name in the catalogue
+   * - ``taps``
+     - each tap's name and node, both ends included
+   * - ``supply``
+     - the net at node 0, which also takes every body and every dummy
+       terminal
+   * - ``ring``
+     - ``ptap`` or none
+
+The string starts in the lowest row and runs left to right through its
+units, then right to left through the row above, and so on. The first unit
+runs up from its lower head. Each step along a row turns the direction, and
+each step up to the next row keeps it, so a row must end at an upper head,
+after an odd number of units, right under the next row's first unit. The
+description refuses a grid whose units do not form such a chain, a leaf
+that is not a resistor, an ``ntap`` ring, and a node 0 that is not the
+supply. The generator puts a dummy at each end of every row and fills the
+rest of the last row with dummies at the end where the string leaves it.
+The interpolator's string is 20 rows of 29 units, the last holding 25, with
+44 dummies in all.
+
+Why every unit is the same
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan let the units above the top DAC tap be fewer and longer. That
+string cannot hold its own rows. The kit's head term has no temperature
+coefficient while the body has 0.514e-3 per degree, so a long unit and a
+short one change their ratio with temperature, and a DAC tap moves against
+its fraction of VDD. The study ``benches/review/string_units.py`` runs the
+plan's string, 288 units of 2.85 um by 0.65 um up to VMID and 36 units of
+2.85 um by 13.99 um above, on the kit's plain resistors at the six corners.
+Run it with ``python3 benches/review/string_units.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - string
+     - worst DAC tap (LSB)
+     - VMID against VDD / 2 (% of VDD)
+   * - uniform, 576 units of 5.73 um by 0.51 um
+     - 0.000 at every corner
+     - 0.0000 at every corner
+   * - the plan's mixed string
+     - -4.05 (ss_hot) to +3.39 (ff_cold)
+     - -0.79 (ss_hot) to +0.66 (ff_cold)
+
+At ss_hot the model gives the short unit 252.9 ohm and the long one
+2,089 ohm by hand, which puts VMID 0.80 % of VDD low, as the study reads.
+Design review R45 keeps this finding.
+
+Why the unit is 5.73 um wide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DAC tap n units above VSS has R n (576 - n) / 576 behind it, where R is
+one unit, and V32 has the most. Into the 10 fF of one DAC tree that must be
+at most 0.31 ns (design review R27), so R must stay under about 218 ohm at
+the corner where resistors are highest, ss_hot. The heads alone are
+345.8 ohm um over the width plus 0.156 um, so a 2.85 um unit of the least
+length, 0.51 um, is 234 ohm at ss_hot and gives 0.33 ns. The 5.73 um unit
+of the least length is 118 ohm at ss_hot, 0.17 ns. That margin costs area
+and current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - the plan
+     - as built
+   * - unit
+     - 2.85 um by about 0.65 um, 215 ohm
+     - 5.73 um by 0.51 um, 104 ohm at tt_hot
+   * - string current
+     - about 15 uA, 27 uW
+     - 26.4 uA (ss_hot) to 35.6 uA (ff_cold), 54 uW at tt_hot
+   * - area
+     - 4,000 um2 with the four DAC trees
+     - 18,548 um2 for the string alone
+
+Design review R45 carries the area to the sizing script, which may go back
+to a 2.85 um unit once design review R44 has set what a tap must settle.
+
+String tiler
+~~~~~~~~~~~~
+
+``wadtile.tiler.draw_string`` places every unit and dummy in one
+orientation, 0.21 um apart on both axes (poly.2), so the pitch is 5.94 um by
+4.88 um. A met1 bridge joins the two plates of each step of the chain:
+across the gap for a step along a row, and between the upper plate of a row
+and the lower plate of the row above for a step up. The bridge of a step up
+is 2.99 um wide, because a full-width bridge would make the two plates wide
+metal, which needs 0.28 um to its neighbours (m1.3ab). One npc layer covers
+the whole array, since the units' own npc would leave gaps of 0.02 um
+(npc.2). A ``ptap`` ring surrounds the array 0.615 um from its poly, and
+both plates of each dummy at a row's end are strapped to it. The first
+unit's lower plate is bridged to the dummy on its left, so the ring, the
+dummies and the string's start are all VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - where
+   * - VSS
+     - met1
+     - the first unit's lower plate
+   * - VDD
+     - met1
+     - the last unit's upper plate
+   * - each inner tap
+     - met2
+     - the lower end of its line, below the ring
+
+Each inner tap has a via on one plate of its step and a met2 line straight
+down, past the ring. Every line ends at the same edge, so each takes its
+own track, 0.40 um from any other, as near the middle of its step as one
+is free.
+
+VSS and VDD are labelled on the end plates because the string current flows
+in every ohm between a pin and the string. Each ohm there moves a DAC tap
+by about 0.005 LSB, so at the next level connect VSS and VDD to these
+plates with less than 3 ohm, or the tap row no longer holds there.
+
+Netlister and reference netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``wadtile.netlist.string_subckt`` writes one line per unit as the tiler
+draws it, lower head first, so a unit that runs down lists its upper node
+first. Inner nodes without a tap are ``N`` and their number. The dummies
+share all three nets and take one line. The ports are the taps in node
+order::
+
+    .subckt reference_string VSS V0 V1 ... V15 VCTRL V17 ... V32 VBIAS VMID VDD
+    XR1 VSS N1 VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+    XR2 N2 N1 VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+    ...
+    XDUMMY VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51 mult=44 m=44
+
+The reference netlist ``designs/interpolator/reference/reference_string.spice``
+is written from the string's intent and builds each run of units from runs
+of 2, 4, 8 and more. ``wadtile.checks.netlists.chain_differences``
+flattens both, merges each chain of like resistors through inner nodes into
+one device with its count of units, and compares the two device by device.
+A unit missing, a tap one node off and two taps exchanged each show as a
+chain that only one side has. ``tests/test_string.py`` runs these cases.
+
+Benches
+~~~~~~~
+
+The ``string`` bench of ``signoff/library.toml`` drives VDD at the top of
+the extracted string with its start at ground. The ``tap_settling`` bench
+finds each DAC tap's source resistance by a transfer-function analysis and
+switches a DAC tree of 10 fF from V1 to V32 at 1 ns through two switches of
+100 ohm, which are the bench's stimulus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst over the six corners
+   * - ``taps_reference_string``
+     - each DAC tap against its fraction of VDD
+     - within 0.02 LSB
+     - 0.0023 LSB (ff_cold)
+   * - ``mid_tap_reference_string``
+     - VMID against VDD / 2
+     - within 0.1 % of VDD
+     - 0.0004 % (ff_cold)
+   * - ``span_sigma_reference_string``
+     - sigma of (V32 - V0) / VBIAS against 32/256 over 40 mismatch samples
+     - at most 0.5 %
+     - 0.252 % (tt_hot), 0.261 % (tt_cold)
+   * - ``tap_tau_reference_string``
+     - each DAC tap's source resistance times 10 fF
+     - at most 0.31 ns
+     - 0.169 ns (ss_hot, V32)
+   * - ``step_residual_reference_string``, stretch
+     - the tree 2 ns after the switch, against V32 before it
+     - within 0.05 LSB
+     - -0.431 LSB (ff_hot), missed at every corner
+   * - ``step_crosstalk_reference_string``, stretch
+     - V0, unloaded, 2 ns after the switch
+     - within 0.05 LSB
+     - -0.411 LSB (ff_hot), missed at every corner
+
+The figures are from ``signoff run signoff/library.toml`` on this change
+(issue 9), with signoff 1.6c. The tree is still 0.15 to 0.19 LSB short 8 ns
+after the switch. A tap's source resistance alone would settle the tree to
+0.05 LSB in about 1.1 ns, but each unit carries the model's 1.6 fF of body
+capacitance, and extraction adds 2,069 fF of wiring, so the string holds
+about 3 pF. The tree's charge spreads along the string and drains through
+all of it. Every
+tap moves with it, the unloaded V0 nearly as much as V32. Design review R44
+keeps this finding for the DAC trees, and the two stretch rows print it at
+every run.
+
+The span's sigma follows from the kit's mismatch. The body's sigma is
+2.06 % over the square root of w l and the head's 6.3 % over the square
+root of w, which for the 5.73 um by 0.51 um unit gives 1.60 % of the unit.
+The span is 32 units inside the 256 below VBIAS, so its sigma is that times
+the square root of 1/32 - 1/256, 0.265 %. The two sampled sigmas lie within
+the scatter of a 40-sample estimate of it.
+
+Faults
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted
+     - caught by
+   * - ``ladder_short_lvs``
+     - the string tiler draws a met1 strap across the unit between V10 and
+       V11 in the GDS only
+     - ``lvs`` of ``reference_string``: "the ports V10 and V11 are shorted"
+   * - ``ladder_short_taps``
+     - the placement description lists that unit as shorted, the tiler
+       straps it and the netlister ties V10 to V11 with ``ptap1``, which
+       signoff reads as a wire, so both views agree
+     - ``taps_reference_string``: -0.598 LSB at ff_cold, with 198 of 198
+       values outside
+
+Both were caught in the same run. The interpolator's own
+``ladder_short_dnl`` stays on ``signoff/pending`` until ``codes`` exists.
+A short merges two ports, which SPICE cannot write without an element, so
+the description fault needs the ``ptap1`` tie. A schematic that leaves V11
+unconnected fails ``lvs`` and ``pex`` with "the ports V10 and V11 are
+shorted", and a met1 resistor marker (68/13) between them crashes Magic's
+resistance extraction, in trial runs during this change.
+
 Library cells
 -------------
 
 These are the cells of ``signoff/library.toml``. Areas and wiring
 capacitance are the figures of ``signoff run signoff/library.toml`` on the
-change that added the mirrors (issue 8), with signoff 1.6c. The cells that
-were there before gave the same figures as in the run of the change before
-it.
+change that added the reference string (issue 9), with signoff 1.6c. Every
+cell that was there before gave the same figures as in the runs before it.
 
 .. list-table::
    :header-rows: 1
@@ -674,13 +1012,14 @@ mirror, and the 5 and 6 um ones the units of the 1:16 mirrors.
    * - ``res_high_po_w2p85_l0p65_ringed``
      - res_high_po_2p85
      - 2.85 x 0.65
-     - the reference string's unit, about 215 ohm
+     - the plan's string unit of finding R27, about 215 ohm
      - 33.7
      - 2.5
    * - ``res_high_po_w2p85_l5_ringed``
      - res_high_po_2p85
      - 2.85 x 5
-     - the longer units above the top DAC tap
+     - a longer unit of the kind the plan put above the top DAC tap, which
+       finding R45 drops
      - 55.1
      - 2.5
    * - ``res_high_po_w5p73_l1_ringed``
@@ -689,6 +1028,12 @@ mirror, and the 5 and 6 um ones the units of the 1:16 mirrors.
      - widest width
      - 56.2
      - 3.7
+   * - ``res_high_po_w5p73_l0p51_ringed``
+     - res_high_po_5p73
+     - 5.73 x 0.51
+     - the reference string's unit, about 104 ohm
+     - 52.4
+     - 3.8
    * - ``mim_w5p4_l5p4``
      - cap_mim_m3_1
      - 5.4 x 5.4
@@ -757,6 +1102,24 @@ The mirrors are built by the mirror generator.
 The two 1:16 mirrors take 3,105 um2 and 90 extracted devices, against the
 plan's 500 um2 for all mirror arrays. Design review row R34 keeps this.
 
+The reference string is built by the string generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit
+     - units, dummies
+     - extracted devices
+     - area (um2)
+     - wiring (fF)
+   * - ``reference_string``
+     - ``res_high_po_w5p73_l0p51``
+     - 576, 44
+     - 620, and 2,609 wiring resistors
+     - 18,548
+     - 2,069
+
 Summed by net from the extracted netlist of the run of issue 4, the pfet pair's
 drains carry 18.0 fF (DA) and 17.4 fF (DB), its gates 24.0 fF (GA) and
 23.8 fF (GB), and TAIL 24.7 fF. The two sides differ because their tracks
@@ -770,7 +1133,7 @@ Bench decks
 
 You write no deck lines for a new cell. ``wadtile.decks`` renders the
 jinja2 template ``benches/templates/BENCH.sp.j2`` of each bench with the
-library cells whose ``bench`` is BENCH, and ``make views`` writes the result
+library cells whose ``benches`` hold BENCH, and ``make views`` writes the result
 to ``build/benches/BENCH.sp``, which ``signoff/library.toml`` names. Each
 cell gets one block of the deck, and each block prints the cell's figures
 under names that end in the cell's leaf or name.
@@ -793,13 +1156,22 @@ under names that end in the cell's leaf or name.
    * - ``mirror``
      - ``MirrorArray``
      - one
+   * - ``string``
+     - ``TiledString``
+     - one
+   * - ``tap_settling``
+     - ``TiledString``
+     - one
 
 The generator refuses, with a ``DeckError``, a cell that has no bench (a
 lone ring or a demonstration array), a cell of another bench, an empty cell
 list, a cell listed twice, a bench with no template and a template that
 names something the generator does not give it. When you add a cell, add
 its rows to ``signoff/library.toml``. ``tests/test_leaf_bench.py`` fails
-until every figure that the decks print has its row.
+until every figure that the leaf and mirror decks print has its row, and
+every row of the string decks names a figure that they print. The string
+decks also print each tap's voltage, the string current and the tree's
+residual after one dwell for this guide, with no row.
 
 Leaf benches
 ------------
@@ -915,6 +1287,10 @@ serves. The worst ratio over the six corners, from the same run:
      - 1.0035
      - ff_cold
      - 127.8, 127.4
+   * - ``res_high_po_w5p73_l0p51``
+     - 1.0044
+     - ff_cold
+     - 100.8, 100.4
 
 MIM bench
 ~~~~~~~~~
@@ -988,6 +1364,43 @@ output exchanged, which would read 1/16. At tt_hot in the sign-off run of
 section Mirror bench the ratio was 16.004 for ``pfet_mirror_1to16``, 16.006
 for ``nfet_mirror_1to16`` and 2.0002 for ``nfet_mirror_1to2``. The sigma rows are compared with the hand relation of
 section Mirror unit instead, in the table of section Mirror bench.
+
+For the reference string it runs ``signoff sim signoff/library.toml
+string --corner tt_hot`` and ``signoff sim signoff/library.toml
+tap_settling --corner tt_hot`` and reads the figures from each run's log. It
+compares the string current with 1.8 V over 576 units of the model's
+resistance, within 1 %, each DAC tap, VBIAS and VMID with its fraction of
+1.8 V, within 1 mV, and each DAC tap's time constant with R n (576 - n) /
+576 times 10 fF, within 1 %. A factor of 2 fails each, and a reversed tap
+order puts V0 100 mV off and its time constant 4 % off. The figures below
+are from the test's run on this change (issue 9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt_hot
+     - hand
+     - extracted string
+   * - unit
+     - 104.28 ohm
+     -
+   * - string current
+     - 29.967 uA
+     - 29.759 uA
+   * - V0, node 223
+     - 0.69688 V
+     - 0.69688 V
+   * - VMID, node 288
+     - 0.90000 V
+     - 0.90001 V
+   * - time constant of V0 into 10 fF
+     - 0.14251 ns
+     - 0.14373 ns
+
+The extracted string carries 0.7 % less current than the hand value, the
+wiring of its plates and bridges, and its time constants read 0.9 % above.
+The span's sigma is compared with the kit's mismatch in section Reference
+string instead.
 
 What extraction adds
 --------------------

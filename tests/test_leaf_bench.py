@@ -172,3 +172,40 @@ def test_every_mirror_has_its_rows():
     for row in spread.values():
         assert (row["samples"], row["statistic"], row["max"], row["stretch"]) == (40, "sigma", 0.8, True)
         assert row["corners"] == ["tt_hot", "tt_cold"]
+
+
+STRING_CELLS = [cell for cell in library.CELLS if isinstance(cell, library.TiledString)]
+# Figures the string decks print for the library guide, with no row
+GUIDE_ONLY = ("string_current_ua_", "tap_v_", "step_dwell_residual_lsb_")
+
+
+@pytest.mark.parametrize("bench", ["string", "tap_settling"])
+def test_every_string_row_names_a_printed_figure(bench):
+    figures = printed(bench, "")
+    rows = rows_of(bench)
+    print(f"{bench}: {len(figures)} figures printed, rows on {sorted(rows)}")
+    assert set(rows) <= figures
+    assert {figure for figure in figures - set(rows) if not figure.startswith(GUIDE_ONLY)} == set()
+
+
+def test_string_rows_hold_their_limits():
+    for cell in STRING_CELLS:
+        name = cell.name
+        rows = {**rows_of("string"), **rows_of("tap_settling")}
+        assert (rows[f"tap_error_lsb_{name}"]["min"], rows[f"tap_error_lsb_{name}"]["max"]) == (-0.02, 0.02)
+        assert (rows[f"mid_error_pct_{name}"]["min"], rows[f"mid_error_pct_{name}"]["max"]) == (-0.1, 0.1)
+        span = rows[f"span_error_pct_{name}"]
+        assert (span["max"], span["samples"], span["statistic"]) == (0.5, 40, "sigma")
+        assert not span.get("stretch", False)
+        assert rows[f"tap_tau_ns_{name}"]["max"] == 0.31
+
+
+@pytest.mark.parametrize("cell", STRING_CELLS, ids=lambda cell: cell.name)
+def test_string_deck_sets_each_tap_against_its_node(cell):
+    deck = DECKS["string"]
+    for tap in cell.dac:
+        node = cell.placement.taps[tap]
+        assert f"let error = (volts - v(vdd) * {node} / {cell.placement.units}) / 0.003125" in deck
+    words = instance_words("string", f"Xstring_{cell.name}")
+    assert words[1] == "0" and words[-2] == f"top_{cell.name}" and words[-1] == cell.name
+    assert instance_words("string", f"Vsense_{cell.name}")[1:] == ["vdd", f"top_{cell.name}", "0"]
