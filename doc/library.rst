@@ -1006,7 +1006,7 @@ mirror, and the 5 and 6 um ones the units of the 1:16 mirrors.
    * - ``res_high_po_w1p41_l1p5_ringed``
      - res_high_po_1p41
      - 1.41 x 1.5
-     - the string's unit before finding R27
+     - the plan's string unit before finding R27
      - 26.8
      - 1.8
    * - ``res_high_po_w2p85_l0p65_ringed``
@@ -1339,7 +1339,8 @@ term of 345.8312 ohm um over (weff + 0.1558 um) and a body of 325 ohm per
 square over weff by (l + 0.247 um), with weff = w - 0.001 um above 0.69 um.
 The body's temperature coefficients are 0.514e-3 and 0.122e-5 per degree
 about 30 C, and the head has none. For ``cap_mim_m3_1`` at tt the model is
-2 fF/um2 times (w + 0.15)(l + 0.15).
+2 fF/um2 times (w + 0.15)(l + 0.15). The figures below are from the runs of
+issue 9 at tt_hot, which the test repeats.
 
 .. list-table::
    :header-rows: 1
@@ -1347,9 +1348,9 @@ about 30 C, and the head has none. For ``cap_mim_m3_1`` at tt the model is
    * - cell at tt_hot
      - hand
      - extracted cell
-   * - ``res_high_po_w2p85_l0p65``
-     - 223.54 ohm
-     - 224.31 ohm
+   * - ``res_high_po_w5p73_l0p51``
+     - 104.28 ohm
+     - 104.67 ohm
    * - ``mim_w5p4_l5p4``
      - 61.605 fF
      - 61.825 fF
@@ -1424,15 +1425,15 @@ The capacitance that extraction adds is 3 to 8 fF of wiring per MOS cell.
 
 A resistor segment gets the resistance of its met1 plate, mcons and li1 on
 each head, 0.19 ohm at 5.73 um wide and 0.39 ohm at 2.85 um, which is 0.4 %
-of the string's unit. The 0.35 um segment gets about 18 ohm on each head,
+of either string unit. The 0.35 um segment gets about 18 ohm on each head,
 because its li1 strip is only 0.35 um wide, and reads 1.4 % high. The kit's
 model already holds the heads' own resistance, contacts included, and
 extraction adds none of it again as long as li1 stays off the body. With
 li1 reaching 0.08 um over the body, as the kit's own device generator draws
 it, Magic adds the head's poly contact resistance, 152 ohm per cut over the
 cuts it counts, to the lower head only. In a trial run of ``signoff run
-signoff/library.toml`` during this change, drawn that way, the string's unit
-read 3.1 % high at ff_cold, and the 1.41 um and 5.73 um segments 2.2 % and
+signoff/library.toml`` during that change, drawn that way, the plan's
+2.85 um string unit read 3.1 % high at ff_cold, and the 1.41 um and 5.73 um segments 2.2 % and
 2.6 %. Every segment also gets 1.4 to 3.7 fF of wiring, mostly from its
 heads to the ring.
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_hot"
 TEMPERATURE = 125.0
 TOLERANCE = 0.01
-STRING_UNIT = "res_high_po_w2p85_l0p65"
+STRING_UNIT = "res_high_po_w5p73_l0p51"
 REFERENCE_STRING = library.STRING
 CELL_OF_STRING = next(cell for cell in library.CELLS if cell.name == REFERENCE_STRING.name)
 TREE_LOAD = 10e-15

@@ -88,6 +88,22 @@ def test_device_outside_the_ring_is_open(tmp_path):
     assert failures == 1 and lines[0].startswith(f"open ring {INTERDIGITATED.name}")
 
 
+@pytest.mark.parametrize("layers, caught", [(("poly", "poly_res"), True), (("poly",), False)],
+                         ids=["resistor-body", "plain-poly"])
+def test_resistor_body_outside_the_ring_is_open(tmp_path, layers, caught):
+    layout = build(library.STRING, tmp_path)
+    top = layout.top_cell()
+    outside = top.bbox().moved(top.bbox().width() + 10 * GRID, 0)
+    body = db.Box(outside.left, outside.bottom, outside.left + 100 * GRID, outside.bottom + 100 * GRID)
+    for name in layers:
+        top.shapes(layout.layer(*tech.LAYERS[name])).insert(body)
+    layout.write(str(tmp_path / f"{library.STRING.name}.gds"))
+    lines, failures = rings.check([library.STRING], tmp_path)
+    print(lines)
+    assert failures == int(caught)
+    assert lines[0].startswith("open ring" if caught else "closed ring")
+
+
 def test_single_group_without_ring_is_not_matched(tmp_path):
     build(SINGLE, tmp_path)
     lines, failures = rings.check([SINGLE], tmp_path)

@@ -187,3 +187,9 @@ def test_fault_patch_applies(patch):
     result = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(path)], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
+
+
+def test_tiler_refuses_a_string_without_a_dummy_before_it():
+    bare = StringPlacement(name="bare", rows=("RRR",), leaf=STRING.leaf, taps={"VSS": 0, "VDD": 3})
+    with pytest.raises(PlacementError, match="the first unit has no dummy on its left"):
+        library.layout_of(library.TiledString(bare, dac=(), bias="VSS", mid="VDD"))

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from wadtile.leaves.catalog import LEAVES
 from wadtile.leaves.resistor import ResistorSegment
-from wadtile.placement import DUMMY, NET_NAME, PlacementError
+from wadtile.placement import DUMMY, NET_NAME, PlacementError, check_grid
 
 UNIT = "R"
 DAC_TAPS = 33
@@ -40,17 +40,7 @@ class StringPlacement:
     def __post_init__(self):
         object.__setattr__(self, "rows", tuple(self.rows))
         name = self.name
-        if not self.rows or not any(self.rows):
-            raise PlacementError(f"string {name}: the grid is empty; give at least one row of letters")
-        lengths = sorted({len(row) for row in self.rows})
-        if len(lengths) > 1:
-            raise PlacementError(f"string {name}: rows are ragged, with lengths {', '.join(map(str, lengths))}")
-        for number, row in enumerate(self.rows, 1):
-            for letter in row:
-                if letter not in (UNIT, DUMMY):
-                    raise PlacementError(
-                        f"string {name}: unknown letter {letter!r} in row {number}; use {UNIT} for a unit "
-                        f"and {DUMMY} for a dummy")
+        check_grid(f"string {name}", self.rows, (UNIT, DUMMY), f"use {UNIT} for a unit and {DUMMY} for a dummy")
         if self.leaf not in LEAVES or not isinstance(LEAVES[self.leaf], ResistorSegment):
             raise PlacementError(f"string {name}: leaf '{self.leaf}' is not a resistor segment of the catalogue")
         if self.ring not in (None, "ptap"):

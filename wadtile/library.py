@@ -144,7 +144,7 @@ class MirrorArray(TiledArray):
 
 
 @dataclass(frozen=True)
-class TiledString:
+class TiledString(TiledArray):
     """A reference string: GDS from the string tiler and SPICE from the netlister.
 
     dac names its DAC taps from the lowest, bias the tap that sets the V2I
@@ -153,18 +153,9 @@ class TiledString:
 
     benches = ("string", "tap_settling")
 
-    placement: ladder.StringPlacement
     dac: tuple
     bias: str
     mid: str
-
-    @property
-    def name(self):
-        return self.placement.name
-
-    @property
-    def ports(self):
-        return self.placement.ports
 
     def draw(self, cell):
         tiler.draw_string(self.placement, cell)

@@ -1,6 +1,7 @@
 """Placement description of a tiled array."""
 
 import re
+import string
 from dataclasses import dataclass, field
 
 from wadtile.leaves.catalog import LEAVES
@@ -14,6 +15,21 @@ NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 class PlacementError(ValueError):
     """A placement description that cannot be tiled."""
+
+
+def check_grid(owner, rows, letters, hint):
+    """Refuse an empty grid, ragged rows and a letter outside letters, naming the owner of the grid."""
+    if not rows or not any(rows):
+        raise PlacementError(f"{owner}: the grid is empty; give at least one row of letters")
+    lengths = sorted({len(row) for row in rows})
+    if len(lengths) > 1:
+        raise PlacementError(
+            f"{owner}: rows are ragged, with lengths {', '.join(map(str, lengths))}; "
+            f"every row needs the same number of units")
+    for number, row in enumerate(rows, 1):
+        for letter in row:
+            if letter not in letters:
+                raise PlacementError(f"{owner}: unknown letter {letter!r} in row {number}; {hint}")
 
 
 @dataclass(frozen=True)
@@ -35,19 +51,8 @@ class Placement:
     def __post_init__(self):
         object.__setattr__(self, "rows", tuple(self.rows))
         name = self.name
-        if not self.rows or not any(self.rows):
-            raise PlacementError(f"placement {name}: the grid is empty; give at least one row of letters")
-        lengths = sorted({len(row) for row in self.rows})
-        if len(lengths) > 1:
-            raise PlacementError(
-                f"placement {name}: rows are ragged, with lengths {', '.join(map(str, lengths))}; "
-                f"every row needs the same number of units")
-        for number, row in enumerate(self.rows, 1):
-            for letter in row:
-                if not ("A" <= letter <= "Z"):
-                    raise PlacementError(
-                        f"placement {name}: unknown letter {letter!r} in row {number}; "
-                        f"use capital letters for groups and {DUMMY} for dummies")
+        check_grid(f"placement {name}", self.rows, string.ascii_uppercase,
+                   f"use capital letters for groups and {DUMMY} for dummies")
 
         if self.leaf not in LEAVES:
             raise PlacementError(

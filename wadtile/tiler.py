@@ -227,6 +227,7 @@ def draw_stub(put, left, bus, track_bottom):
 # Width above which met1 is wide and keeps 0.28 um to its neighbours (m1.3ab)
 WIDE_METAL_UM = 3.0
 
+
 def plates_of(segment, layout):
     """The leaf drawn once as a cell, its poly strip, and the met1 plates of its lower and upper heads.
 
@@ -302,15 +303,14 @@ def draw_string(placement, cell):
     end = plate(places[-1], "R1" if rising[-1] else "R0")
 
     # tie the dummies to the ring, and the string's start to the first dummy
-    dummies = [(row, column) for row, letters in enumerate(bottom_up)
-               for column, letter in enumerate(letters) if letter == DUMMY]
-    dummy_set = set(dummies)
+    dummies = {(row, column) for row, letters in enumerate(bottom_up)
+               for column, letter in enumerate(letters) if letter == DUMMY}
     for row, column in dummies:
         for head in ("R0", "R1"):
-            if (row, column + 1) in dummy_set:
+            if (row, column + 1) in dummies:
                 put("met1", bridge(plate((row, column), head), plate((row, column + 1), head)))
     left_dummy = (places[0][0], places[0][1] - 1)
-    if left_dummy not in dummy_set:
+    if left_dummy not in dummies:
         raise PlacementError(f"string {placement.name}: the first unit has no dummy on its left to tie it to the supply")
     put("met1", bridge(start, plate(left_dummy, "R0")))
 
@@ -376,4 +376,4 @@ def tap_via(first, second, used):
         if all(abs(left - other) >= stub_pitch() for other in used):
             y = on_grid(plate.center()).y - via_size() // 2 // grid * grid
             return db.Box(left, y, left + via_size(), y + via_size())
-    raise PlacementError("no free met2 track is left on a join for its tap")
+    raise PlacementError("no free met2 track is left on the join of a tap")
