@@ -607,7 +607,7 @@ it.
    * - ``columns``
      - units in a row, an odd number
    * - ``taps``
-     - each inner tap's name and node; ``ladder.dac_taps(centre)`` gives the
+     - each inner tap's name and node. ``ladder.dac_taps(centre)`` gives the
        33 DAC taps V0 to V32 one node apart about ``centre``, with VCTRL in
        the place of V16
 
