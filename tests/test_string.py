@@ -11,11 +11,14 @@ from wadtile.checks.netlists import chain_differences
 from wadtile.ladder import StringError, StringPlacement
 from wadtile.placement import PlacementError
 
+from test_tiler import texts
+
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = (ROOT / "designs" / "interpolator" / "reference" / "reference_string.spice").read_text()
 STRING = library.STRING
-TAPS = {**library.STRING_DAC, "VBIAS": 256, "VMID": 288}
-ARGUMENTS = {"width": 5.73, "length": 0.51, "units": 576, "columns": 29, "taps": TAPS}
+TAPS = {tap: node for tap, node in STRING.taps.items() if tap not in ("VSS", "VDD")}
+ARGUMENTS = {"width": STRING.unit.width, "length": STRING.unit.length, "units": STRING.units,
+             "columns": len(STRING.rows[0]) - 2, "taps": TAPS}
 
 
 def generated(**changes):
@@ -151,11 +154,6 @@ CELL = next(cell for cell in library.CELLS if cell.name == STRING.name)
 @pytest.fixture(scope="module")
 def layout():
     return library.layout_of(CELL)
-
-
-def texts(layout, name):
-    shapes = layout.top_cell().shapes(layout.layer(*tech.LAYERS[name]))
-    return sorted(shape.text.string for shape in shapes.each(db.Shapes.STexts))
 
 
 def test_pins_and_bodies(layout):
