@@ -17,7 +17,8 @@ rule changes of R19 to R23 and R27 to R30 are carried into the same section
 
 Rows R18, R31 and R32 are findings of the library's own leaf benches, R33
 is a finding of its first matched arrays, and R34 is a finding of its mirror
-arrays. R44 and R45 are findings of its reference string. Rows R35 to R43
+arrays. R44 and R45 are findings of its reference string, and R46 and
+R47 of its MIM bank. Rows R35 to R43
 are the findings of the reviews after the mirror arrays in "Design review of
 the architecture", and their fixes are in the plan.
 
@@ -751,3 +752,40 @@ work starts, and its findings are added here as new rows.
        ``tap_tau_reference_string`` of ``tap_settling``. Run by ``signoff
        run signoff/library.toml`` on issue 9.
      - Met on the string. Area open for the sizing script.
+   * - R46. Equal lanes give C less wiring than the slices (library)
+     - In the MIM bank each unit's top plate runs in a lane between two VSS
+       shields. With the slices' lanes as long in sum as C's lanes and
+       spine, Magic gave C 29.30 fF of wiring and the slices 30.52 fF, and
+       the ratio of the slices to C sat 0.23 % off the drawn ratio at tt,
+       past the row of 0.2 %. Each of the eight joins of a lane of C to the
+       spine opens the shields of both and extracts about 0.15 fF less than
+       the same length of closed lane.
+     - Medium. A ratio error e of CBIAS / C moves each quadrant boundary by
+       about 32e LSB, 0.07 LSB here, and the wiring does not scale with the
+       MIM corners, so the error grows at ff.
+     - The spine is drawn 0.535 um longer for each join
+       (``tiler.JOIN_ALLOWANCE_UM``), fitted to the extracted wiring. C
+       and the slices then carry 29.824 fF and 8 x 3.728 fF.
+     - ``ratio_mim_bank`` of ``mim`` in ``signoff/library.toml``, within
+       0.2 %, and ``test_slices_are_drawn_alike`` in ``tests/test_bank.py``.
+       Run by ``signoff run signoff/library.toml`` on issue 10.
+     - Met, 0.00009 % at the worst corner.
+   * - R47. The coupling check cannot see the capm plates (library)
+     - Magic's rules put the capm on a plane of its own with no coupling
+       rule, so the extracted bank holds no capacitor between the top
+       plates of neighbouring units, and the check reads only met4. In the
+       checkerboard each slice has three units of C beside it, 1.5 um away.
+       A parallel-plate bound for two 0.2 um thick, 5.4 um long capm edges
+       1.5 um apart is 0.025 fF each, 0.074 fF for three, which ignores the
+       bottom plate 0.03 um under both plates and the met4 shield over the
+       gap. No run measured it.
+     - Low. Nearly all the field of a capm edge ends on the bottom plate
+       under it, so the true coupling lies far below the bound, but no
+       figure shows that.
+     - None. A field solve of one pair of units would give the figure, and
+       a bank with the slices grouped apart from C would cut the facing
+       edges at the cost of the common centroid.
+     - None yet. The coupling row ``coupling_mim_bank`` reads the met4
+       alone.
+     - Open. Reasoned, not measured.
+

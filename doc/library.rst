@@ -12,10 +12,9 @@ Run ``make`` from the project's root. It draws every cell of
 ``wadtile/library.py`` with ``klayout.db`` and writes ``build/gds/CELL.gds``
 and ``build/spice/CELL.spice``. The cells are each leaf variant of
 ``wadtile/leaves/catalog.py`` in its ring, the two lone rings, the
-demonstration arrays of ``ARRAYS``, the mirrors of ``MIRRORS`` and the
-reference string ``STRING``. Both
-views come from one set of parameters, so a size changed in one place
-changes both. The same step writes each bench deck to
+demonstration arrays of ``ARRAYS``, the mirrors of ``MIRRORS``, the
+reference string ``STRING`` and the MIM bank ``BANK``. Both views come from
+one set of parameters, so a size changed in one place changes both. The same step writes each bench deck to
 ``build/benches/BENCH.sp`` from the cell list (see Bench decks).
 
 All drawing rules live in ``wadtile/tech.py`` under their names in the kit's
@@ -337,11 +336,12 @@ Ring check
 DRC and extraction cannot see a missing guard ring. ``make ring-check`` runs
 ``wadtile.checks.rings`` on ``build/gds``. An array is matched when its
 pattern holds two or more device groups, whatever its ``ring`` field says,
-and a reference string is always matched, since every unit is matched to
-every other. For each matched array the check reads the built GDS and
-looks for a merged tap polygon with a hole that holds every device, where a
-device is a gate, diff under poly, or a resistor body, poly under the poly
-resistor marker. It prints one line per array and a count.
+and a reference string or a MIM bank is always matched, since every unit
+is matched to every other. For each matched array the check reads the built
+GDS and looks for a merged tap polygon with a hole that holds every device,
+where a device is a gate, diff under poly, a resistor body, poly under the
+poly resistor marker, or a MIM capacitor's capm. It prints one line per
+array and a count.
 
 .. list-table::
    :header-rows: 1
@@ -912,13 +912,280 @@ unconnected fails ``lvs`` and ``pex`` with "the ports V10 and V11 are
 shorted", and a met1 resistor marker (68/13) between them crashes Magic's
 resistance extraction, in trial runs during this change.
 
+MIM bank
+--------
+
+The MIM bank is the interpolator's third composite. It holds the
+integrating capacitor C and the eight slices of CBIAS as identical
+``cap_mim_m3_1`` units of one array, so that the ratio CBIAS / C, which sets
+the ramp's slope, is a ratio of unit counts. C is on RAMP, and the slices
+are CB0 to CB7. Every bottom plate is one met3 plate at VSS.
+
+Generator
+~~~~~~~~~
+
+``wadtile.bank.mim_bank`` writes the placement description of a bank, and
+the bank tiler and the netlister make its GDS and SPICE from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``name``
+     - the cell's name
+   * - ``width``, ``length``
+     - the unit, which must be a MIM leaf of ``wadtile/leaves/catalog.py``
+       so that it is signed off on its own
+   * - ``ramp_units``
+     - the units of C, an even number
+   * - ``slices``, ``slice_units``
+     - the number of slices and the units in each
+   * - ``ramp``, ``slice_prefix``, ``supply``
+     - the net names, ``RAMP``, ``CB`` and ``VSS`` unless you give others
+
+The generator refuses each of these with a ``BankError`` that names the
+bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - example
+   * - a unit below capm.1 or off the grid
+     - a width of 0.95 um
+   * - a unit that the catalogue does not hold
+     - 5.5 um by 5.5 um
+   * - counts with no common centroid in two rows
+     - 7 units of C, or 3 slices of one unit
+   * - a count that is not a whole number of at least 1 (2 for C)
+     - 0 slices, or ``True``
+   * - more slices than the grid has letters for
+     - 26 slices
+
+The interpolator's bank is ``BANK`` in ``wadtile/library.py``, and its call
+there is the one table of the unit and the counts: C of eight units of
+5.4 um by 5.4 um and eight slices of one unit, about 62 fF each at tt. The
+sizing script of a later issue may change the counts.
+
+Placement description
+~~~~~~~~~~~~~~~~~~~~~
+
+``wadtile.bank.BankPlacement`` holds the grid and the nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - ``rows``
+     - the grid, top row first: a row of dummies, two rows of units and a
+       row of dummies, with a dummy at each end of every row
+   * - ``leaf``
+     - the unit, by its name in the catalogue
+   * - ``nets``
+     - the top plate's net of each letter. ``C`` is the capacitor on
+       ``ramp``, and every other capital but ``D`` is one slice
+   * - ``ramp``, ``supply``
+     - C's net and the net of every bottom plate and every dummy
+   * - ``ring``
+     - ``ptap`` or none
+
+C and the slices together must each map onto themselves under a half turn
+about the array's centre, so they share one centroid. The description
+refuses a grid that does not, slices of unequal unit counts, a leaf that is
+not a MIM unit and an ``ntap`` ring. The generator alternates C and the
+slices along the top row and turns the top row for the bottom row. A slice
+of an even unit count faces itself across the centre, and otherwise slice k
+faces slice k + 4 of eight. The interpolator's bank is a checkerboard::
+
+    DDDDDDDDDD
+    DCACBCECFD
+    DJCICHCGCD
+    DDDDDDDDDD
+
+Slices A, B, E and F are CB0 to CB3, and J, I, H and G are CB7 to CB4, so
+CB0 faces CB4 across the centre.
+
+Bank tiler
+~~~~~~~~~~
+
+``wadtile.tiler.draw_bank`` places every unit and dummy 1.5 um apart on
+both axes, a pitch of 6.9 um. The gap holds a lane of three met4 strips, a
+VSS shield, the route and a VSS shield, each 0.3 um wide and 0.3 um from the
+next, met4's least width and spacing. Each unit's top plate leaves its met4 pad on a stub over its own
+capm and runs in the lane on its right (top row) or its left (bottom row).
+
+* A slice runs out between the dummies to its pin at the outer edge.
+* A unit of C runs to the spine, a lane in the gap between the two rows,
+  which leaves the array to the right.
+
+Every lane and the spine run between two shields, which tie to the bottom
+plate through a via3 at each end, clear of the capm by 0.14 um (capm.5).
+Each dummy's pad is strapped to the shield beside it, so its top plate is
+VSS. No top plate faces another net's met4, and none crosses another net's
+unit (design review R8). One met3 plate joins every bottom plate, a
+``ptap`` ring surrounds it, and a stack of via, met2 and via2 ties the ring
+to the plate on each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - where
+   * - RAMP
+     - met4
+     - the right end of the spine
+   * - CB0 to CB7
+     - met4
+     - the outer end of each slice's lane, top or bottom
+   * - VSS
+     - met3
+     - the left end of the bottom plate
+
+The wiring adds to C and CBIAS alike only if both carry the same length of
+lane. ``tiler.bank_lengths`` makes the slices' lanes, all of one length, as
+long in sum as C's lanes and the spine together, less 0.535 um for each
+join of a lane of C to the spine. A join opens the shields of both, and
+Magic gives it about 0.15 fF less than the same length of closed lane. With
+no allowance, C carried 29.30 fF of wiring and the slices 30.52 fF, which
+put the ratio 0.23 % off (trial run during this change), past its row. The
+allowance was fitted to that run and brings the two to within 0.001 fF.
+Design review R46 keeps this finding.
+
+Netlister and reference netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``wadtile.netlist.bank_subckt`` writes a line for C, one for each slice and
+one for the dummies, top plate first. A group's units share both plates, so
+they take one line, with ``mult`` at the unit count so that the model
+scales its mismatch to the group's area::
+
+    .subckt mim_bank RAMP CB0 CB1 CB2 CB3 CB4 CB5 CB6 CB7 VSS
+    XRAMP RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 mult=8 m=8
+    XCB0 CB0 VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+    ...
+    XDUMMY VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 mult=24 m=24
+
+``tests/test_bank.py`` compares it device by device with the reference
+netlist ``designs/interpolator/reference/mim_bank.spice``, written from the
+bank's intent, and checks that a slice with its plates in the other order,
+and a bank of other counts, differ from it.
+
+Benches
+~~~~~~~
+
+The ``mim`` bench of ``signoff/library.toml`` holds each pin of the
+extracted bank at 0 V through its own source, and runs an AC analysis at
+1 MHz once for each top-plate pin with 1 V on that pin alone. The current in
+the VSS source is the pin's capacitance to VSS, wiring included. All runs
+share one copy of the bank, so a mismatch sample holds for every pin. The
+``mim_coupling`` bench runs the coupling check, which reads the extracted
+capacitors once, since they do not change with the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst over the six corners
+   * - ``ratio_mim_bank``
+     - sum of the slices over C against the drawn ratio, 8 / 8
+     - within 0.2 %
+     - 0.00009 % (ff_hot)
+   * - ``slice_spread_mim_bank``
+     - each slice against the slices' mean
+     - within 0.2 %
+     - 2e-10 % (ss_hot)
+   * - ``coupling_mim_bank``
+     - largest coupling from a slice into RAMP
+     - at most 0.06 fF
+     - 0 fF
+   * - ``ratio_sigma_mim_bank``, stretch
+     - sigma of the ratio error over 40 mismatch samples at tt_hot
+     - at most 0.5 %
+     - 0.042 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C on RAMP (fF)
+     - each slice (fF)
+   * - tt
+     - 522.66
+     - 65.33
+   * - ss
+     - 598.31
+     - 74.79
+   * - ff
+     - 453.56
+     - 56.70
+
+The figures are from ``signoff run signoff/library.toml`` on this change
+(issue 10), with signoff 1.6c, and hot and cold give the same. The ratio and
+the spread hold at every corner because the MIM model scales every unit
+alike and the wiring is matched, so only the wiring's share of each plate
+could move them. Each slice carries 3.73 fF of wiring and C 29.82 fF. At the
+plan's starting point CBIAS = C = 500 fF with parasitics, and the bank gives
+523 fF at tt, which the sizing script takes up.
+
+The signoff model gives each unit a mismatch sigma of 0.47 % over the
+square root of (w + 0.15)(l + 0.15), 0.085 % for the 5.4 um unit. C and
+CBIAS are eight units each, so the ratio's sigma is that times the square
+root of 2 / 8, less the wiring's 5.7 % share, 0.040 %. The sampled 0.042 %
+agrees. A slope error e moves a quadrant boundary by about 32e LSB, so the
+bank adds 0.013 LSB of boundary-step sigma.
+
+Coupling check
+~~~~~~~~~~~~~~
+
+``python -m wadtile.checks.coupling NETLIST --victim RAMP --aggressors
+CB0,...,CB7 --figure NAME`` reads the flat netlist that Magic extracted. It
+joins the pieces of each net through the wiring resistors, names each net
+by the port it holds, sums the capacitors between each slice and RAMP, and
+prints each sum and the largest under NAME, in fF. It fails, and prints
+why, for a missing or empty file, a line it cannot read, a capacitor with a
+bad value or the wrong node count, a netlist without capacitors, a name
+that is not a port, and two ports joined by wiring. A coupling of 0 between
+two nets that both have capacitors is a result, not a failure.
+
+``tests/test_coupling.py`` holds its cases, and ``tests/test_hand_calculation.py``
+compares it with a second method. On the hand-made bank
+``tests/cases/coupling_bank.spice`` the check and the AC current that
+ngspice drives into RAMP from CB0 and from CB1 agree within 0.01 %. On the
+extracted bank the check reads 0 fF and the ``mim`` bench's AC current at
+most 1.8e-10 fF for every slice.
+
+Magic extracts coupling between met4 strips only where nothing lies between
+them, and no coupling between capm plates, which sit on a plane of their
+own. Design review R47 keeps what that leaves unmeasured.
+
+Faults
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted
+     - caught by
+   * - ``mim_spacing``
+     - the bank tiler sets the gap between units one grid step below the
+       0.84 um of capm.2a
+     - ``drc`` of ``mim_bank``: 66 of 'capm.2a : min. capm spacing :
+       0.84um', with met4 width and spacing errors beside them
+
+
 Library cells
 -------------
 
 These are the cells of ``signoff/library.toml``. Areas and wiring
 capacitance are the figures of ``signoff run signoff/library.toml`` on the
-change that added the reference string (issue 9), with signoff 1.6c. Every
-cell that was there before gave the same figures as in the runs before it.
+change that added the MIM bank (issue 10), with signoff 1.6c. Every cell
+that was there before gave the same figures as in the runs before it.
 
 .. list-table::
    :header-rows: 1
@@ -1119,6 +1386,27 @@ The reference string is built by the string generator.
      - 620, and 2,609 wiring resistors
      - 18,548
      - 2,069
+
+The MIM bank is built by the bank generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit
+     - units, dummies
+     - extracted devices
+     - area (um2)
+     - wiring (fF)
+   * - ``mim_bank``
+     - ``mim_w5p4_l5p4``
+     - 16, 24
+     - 40, and 130 wiring resistors
+     - 2,041
+     - 59.6
+
+The bank takes 2,041 um2 with its ring, against the plan's 2,000 um2 for C
+and CBIAS with dummies and shields.
 
 Summed by net from the extracted netlist of the run of issue 4, the pfet pair's
 drains carry 18.0 fF (DA) and 17.4 fF (DB), its gates 24.0 fF (GA) and

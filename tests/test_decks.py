@@ -9,7 +9,7 @@ from wadtile.decks import DeckError
 
 # Instances of one cell in its bench's deck: three bias points of a MOS
 # leaf, plate and bottom runs of a MIM unit, one of the others
-INSTANCES = {"leaf_mos": 3, "leaf_res": 1, "leaf_mim": 2, "mirror": 1, "string": 1, "tap_settling": 1}
+INSTANCES = {"leaf_mos": 3, "leaf_res": 1, "leaf_mim": 2, "mirror": 1, "string": 1, "tap_settling": 1, "mim": 1}
 
 
 def instanced(deck):

@@ -1,11 +1,13 @@
-"""Hand calculations of the resistor, MIM, mirror and string benches."""
+"""Hand calculations of the resistor, MIM, mirror, string and bank benches."""
 
+import os
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from wadtile import library
+from wadtile import bank, library
+from wadtile.checks import coupling
 
 ROOT = Path(__file__).resolve().parent.parent
 # Run each bench once at tt_hot. Agreement within 1 % catches a factor of 2,
@@ -21,6 +23,9 @@ BANK_UNIT = "mim_w5p4_l5p4"
 RESISTORS = {cell.segment.name: cell.segment for cell in library.CELLS if isinstance(cell, library.RingedResistor)}
 UNITS = {cell.unit.name: cell.unit for cell in library.CELLS if isinstance(cell, library.MimCell)}
 MIRRORS = {cell.name: cell for cell in library.CELLS if isinstance(cell, library.MirrorArray)}
+BANK = library.BANK
+CELL_OF_BANK = next(cell for cell in library.CELLS if isinstance(cell, library.TiledBank))
+COUPLING_CASE = ROOT / "tests" / "cases" / "coupling_bank.spice"
 
 
 def res_high_po_ohms(width, length, temperature):
@@ -196,16 +201,20 @@ def test_parse_figures_refuses(text, message):
         parse_figures(text, "leaf_res", "tt_hot")
 
 
+def logged_figures(bench):
+    """Every figure that one run of bench at tt_hot writes to its log, each name with its values in order."""
+    simulate(bench)
+    return run_log_figures(ROOT / f"build/signoff/library.sim.{bench}/spec/{bench}" / CORNER / "run.log")
+
+
 @pytest.fixture(scope="module")
 def string_figures():
-    simulate("string")
-    return run_log_figures(ROOT / "build/signoff/library.sim.string/spec/string" / CORNER / "run.log")
+    return logged_figures("string")
 
 
 @pytest.fixture(scope="module")
 def settling_figures():
-    simulate("tap_settling")
-    return run_log_figures(ROOT / "build/signoff/library.sim.tap_settling/spec/tap_settling" / CORNER / "run.log")
+    return logged_figures("tap_settling")
 
 
 def unit_ohms():
@@ -259,3 +268,89 @@ def test_run_log_figures_refuses(tmp_path):
     log.write_text("tap_tau_ns_a = 0.1x\n")
     with pytest.raises(ValueError, match="unparsed value"):
         run_log_figures(log)
+
+
+# MIM bank: each plate against the model and its extracted wiring, and the
+# coupling check against the AC current into RAMP
+
+@pytest.fixture(scope="module")
+def bank_figures():
+    return logged_figures("mim")
+
+
+@pytest.fixture(scope="module")
+def bank_netlist():
+    print(f"signoff extract signoff/library.toml {BANK.name}")
+    result = subprocess.run(["signoff", "extract", "signoff/library.toml", BANK.name],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, f"signoff extract exited {result.returncode}: {result.stderr[-2000:]}"
+    path = ROOT / "build" / "extracted" / f"{BANK.name}.spice"
+    return coupling.parse_netlist(coupling.read_netlist(path), str(path))
+
+
+def bank_units(plate):
+    return BANK.count(next(letter for letter, net in BANK.nets.items() if net == plate))
+
+
+@pytest.mark.parametrize("plate", CELL_OF_BANK.plates)
+def test_bank_plate_against_the_model(bank_figures, bank_netlist, plate):
+    unit = BANK.unit
+    units = bank_units(plate)
+    wiring = coupling.wiring(bank_netlist, plate)
+    hand = units * cap_mim_femtofarads(unit.width, unit.length) + wiring
+    measured, = bank_figures[f"c_ff_{plate}_{BANK.name}"]
+    print(f"{plate}: hand {hand:.3f} fF from {units} units and {wiring:.3f} fF of wiring, measured {measured:.3f} fF")
+    assert agrees(measured, hand)
+
+
+def test_missing_unit_of_c_misses():
+    unit = cap_mim_femtofarads(5.4, 5.4)
+    assert bank_units(BANK.ramp) == 8 and BANK.count(bank.CAPACITOR) == 8
+    assert not agrees(7 * unit + 30.0, 8 * unit + 30.0)
+    assert not agrees(unit + 3.7, 2 * unit + 3.7)
+
+
+def test_bank_coupling_is_nil_by_both_methods(bank_figures, bank_netlist):
+    """Both methods put every slice's coupling into RAMP far below the 0.06 fF row."""
+    read = coupling.measure(bank_netlist, BANK.ramp, CELL_OF_BANK.slices)
+    for plate in CELL_OF_BANK.slices:
+        current, = bank_figures[f"ac_coupling_ff_{plate}_{BANK.name}"]
+        print(f"{plate}: check {read[plate]:.3g} fF, AC current {current:.3g} fF")
+        assert read[plate] < 0.001 and current < 0.001
+
+
+def ac_coupling(netlist_path, ports, driven, victim, folder):
+    """ngspice's coupling in fF from driven into victim: the AC current into victim at 1 MHz over omega."""
+    nodes = " ".join("drive" if port == driven else f"n_{port}" for port in ports)
+    senses = "\n".join(f"V{port} n_{port} 0 0" for port in ports if port != driven)
+    deck = folder / "coupling.sp"
+    deck.write_text(f"""* coupling by the AC current into {victim}
+.lib "{os.environ['PDK_ROOT']}/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.include "{netlist_path}"
+Vdrive drive 0 dc 0 ac 1
+{senses}
+Xbank {nodes} mim_bank
+.control
+ac lin 1 1e6 1e6
+let coupling = abs(imag(i(V{victim}))) / (2 * pi * 1e6) * 1e15
+echo "coupling = $&coupling"
+.endc
+.end
+""")
+    print(f"ngspice -b {deck}, {driven} driven")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, f"ngspice exited {result.returncode}: {result.stderr[-2000:]}"
+    values = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("coupling = ")]
+    assert len(values) == 1, f"ngspice printed {len(values)} coupling lines"
+    return float(values[0])
+
+
+@pytest.mark.parametrize("driven", ["CB0", "CB1"])
+def test_coupling_check_against_ac_current(tmp_path, driven):
+    """The check's coupling of a slice into RAMP on the hand-made bank, against ngspice within 10 %."""
+    netlist = coupling.parse_netlist(coupling.read_netlist(COUPLING_CASE))
+    read = coupling.measure(netlist, "RAMP", [driven])[driven]
+    current = ac_coupling(COUPLING_CASE, netlist.ports, driven, "RAMP", tmp_path)
+    print(f"{driven}: check {read:.5f} fF, AC current {current:.5f} fF")
+    assert agrees(current, read, 0.10)

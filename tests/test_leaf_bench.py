@@ -40,10 +40,19 @@ def test_config_lists_every_cell():
 
 
 def test_config_lists_each_bench_once():
-    names = [bench["name"] for bench in CONFIG["bench"]]
-    assert sorted(names) == sorted(DECKS)
-    for bench in CONFIG["bench"]:
+    decked = [bench for bench in CONFIG["bench"] if "deck" in bench]
+    assert sorted(bench["name"] for bench in decked) == sorted(DECKS)
+    for bench in decked:
         assert bench["deck"] == f"build/benches/{bench['name']}.sp"
+
+
+def test_command_benches_name_their_cell():
+    commands = [bench for bench in CONFIG["bench"] if "deck" not in bench]
+    print("command benches:", [bench["name"] for bench in commands])
+    assert [bench["name"] for bench in commands] == ["mim_coupling"]
+    for bench in commands:
+        assert bench["cell"] in CONFIG["library"]["cells"]
+        assert "$SIGNOFF_NETLIST" in bench["command"]
 
 
 @pytest.mark.parametrize("cell", MOS_CELLS, ids=lambda cell: cell.name)

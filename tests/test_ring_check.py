@@ -104,6 +104,17 @@ def test_resistor_body_outside_the_ring_is_open(tmp_path, layers, caught):
     assert lines[0].startswith("open ring" if caught else "closed ring")
 
 
+def test_mim_unit_outside_the_ring_is_open(tmp_path):
+    layout = build(library.BANK, tmp_path)
+    top = layout.top_cell()
+    outside = top.bbox().moved(top.bbox().width() + 10 * GRID, 0)
+    capm = db.Box(outside.left, outside.bottom, outside.left + 200 * GRID, outside.bottom + 200 * GRID)
+    top.shapes(layout.layer(*tech.LAYERS["capm"])).insert(capm)
+    layout.write(str(tmp_path / f"{library.BANK.name}.gds"))
+    lines, failures = rings.check([library.BANK], tmp_path)
+    assert (failures, lines[0].split(":")[0]) == (1, f"open ring {library.BANK.name}")
+
+
 def test_single_group_without_ring_is_not_matched(tmp_path):
     build(SINGLE, tmp_path)
     lines, failures = rings.check([SINGLE], tmp_path)

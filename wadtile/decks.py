@@ -8,7 +8,7 @@ from wadtile import library, netlist
 from wadtile.mirror import UNIT_CURRENT
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "benches" / "templates"
-BENCHES = ("leaf_mos", "leaf_res", "leaf_mim", "mirror", "string", "tap_settling")
+BENCHES = ("leaf_mos", "leaf_res", "leaf_mim", "mirror", "string", "tap_settling", "mim")
 POINTS = ("sat", "lin", "full")
 
 # The specification's LSB of a DAC tap at 1.8 V, and the load of one DAC tree

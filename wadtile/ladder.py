@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from wadtile.leaves.catalog import LEAVES
+from wadtile.leaves.catalog import LEAVES, catalogue_leaf
 from wadtile.leaves.resistor import ResistorSegment
 from wadtile.placement import DUMMY, NET_NAME, PlacementError, check_grid
 
@@ -169,14 +169,7 @@ def reference_string(name, width, length, units, columns, taps, supply="VSS", to
         raise StringError(
             f"string {name}: {columns!r} columns are refused; give an odd number, so that each row ends at "
             f"an upper head")
-    try:
-        segment = ResistorSegment(width, length)
-    except ValueError as error:
-        raise StringError(f"string {name}: unit refused, {error}") from None
-    if segment.name not in LEAVES:
-        raise StringError(
-            f"string {name}: unit {segment.name} is not a leaf of the catalogue; add it to "
-            f"wadtile/leaves/catalog.py so that it is signed off on its own")
+    segment = catalogue_leaf(f"string {name}", ResistorSegment, width, length, StringError)
     for tap in (supply, top):
         if tap in taps:
             raise StringError(f"string {name}: tap {tap} is an end of the string and cannot be an inner tap")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from wadtile import ladder, mirror, netlist, tech, tiler
+from wadtile import bank, ladder, mirror, netlist, tech, tiler
 from wadtile.leaves.catalog import LEAVES
 from wadtile.leaves.mim import MimUnit
 from wadtile.leaves.mos import MosFinger
@@ -164,6 +164,33 @@ class TiledString(TiledArray):
         return netlist.string_subckt(self.placement)
 
 
+@dataclass(frozen=True)
+class TiledBank(TiledArray):
+    """A MIM bank: GDS from the bank tiler and SPICE from the netlister."""
+
+    benches = ("mim",)
+
+    @property
+    def plates(self):
+        """The top-plate pins, C's first, then the slices'."""
+        return self.placement.ports[:-1]
+
+    @property
+    def slices(self):
+        return self.plates[1:]
+
+    @property
+    def drawn_ratio(self):
+        """The slices' unit count over C's."""
+        return self.placement.slice_units / self.placement.ramp_units
+
+    def draw(self, cell):
+        tiler.draw_bank(self.placement, cell)
+
+    def spice(self):
+        return netlist.bank_subckt(self.placement)
+
+
 def ringed(leaf):
     """The library cell that holds a leaf variant on its own, with the ring that ties its body."""
     if isinstance(leaf, MosFinger):
@@ -213,8 +240,12 @@ STRING = ladder.reference_string(
     taps={**STRING_DAC, "VBIAS": 256, "VMID": 288},
 )
 
+# The interpolator's MIM bank at the plan's starting point: C of eight
+# units and eight CBIAS slices of one unit, about 62 fF each
+BANK = bank.mim_bank("mim_bank", width=5.4, length=5.4, ramp_units=8, slices=8)
+
 # Every placement that the tiler draws, which the ring check reads
-PLACEMENTS = ARRAYS + MIRRORS + (STRING,)
+PLACEMENTS = ARRAYS + MIRRORS + (STRING, BANK)
 
 CELLS = (
     tuple(ringed(leaf) for leaf in LEAVES.values())
@@ -222,6 +253,7 @@ CELLS = (
     + tuple(TiledArray(placement) for placement in ARRAYS)
     + tuple(MirrorArray(placement) for placement in MIRRORS)
     + (TiledString(STRING, dac=tuple(STRING_DAC), bias="VBIAS", mid="VMID"),)
+    + (TiledBank(BANK),)
 )
 
 

@@ -23,6 +23,7 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
@@ -84,11 +85,18 @@ RULES = {
     "rpm.3": 0.2,         # rpm enclosure of the resistor
     "rpm.4": 0.11,        # psdm enclosure of the resistor
     "rpm.5": 0.095,       # npc enclosure of the resistor, exact
+    "via2.1a": 0.2,       # via2 size
+    "via2.4": 0.04,       # met2 enclosure of via2
+    "via2.4a": 0.085,     # met2 enclosure of via2, one direction
+    "m3.4": 0.065,        # met3 enclosure of via2
     "via3.1": 0.2,        # via3 size
     "via3.2": 0.2,        # via3 spacing
     "via3.5": 0.09,       # met3 enclosure of via3, one direction
+    "m4.1": 0.3,          # met4 width
+    "m4.2": 0.3,          # met4 spacing
     "m4.3": 0.065,        # met4 enclosure of via3
     "capm.1": 1.0,        # capm width
+    "capm.2a": 0.84,      # capm spacing
     "capm.3": 0.14,       # met3 enclosure of capm
     "capm.4": 0.14,       # capm enclosure of via3
     "capm.5": 0.14,       # capm spacing to via3

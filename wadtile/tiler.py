@@ -377,3 +377,260 @@ def tap_via(first, second, used):
             y = on_grid(plate.center()).y - via_size() // 2 // grid * grid
             return db.Box(left, y, left + via_size(), y + via_size())
     raise PlacementError("no free met2 track is left on the join of a tap")
+
+
+
+# Bank tiler
+
+def bank_lane_width():
+    """Width of a lane: a top-plate route with a VSS shield on each side, at met4's least width and spacing."""
+    return 3 * tech.rule("m4.1") + 2 * tech.rule("m4.2")
+
+
+def bank_edge():
+    """Reach of a shield past the outer capm, which keeps its via3 to the bottom plate clear of the capm (capm.5)."""
+    return tech.rule("capm.5") + tech.rule("via3.1") + tech.rule("m4.3")
+
+
+def turned(box, extent):
+    """The box turned by a half turn about the centre of the box from the origin to extent."""
+    return db.Box(extent.x - box.right, extent.y - box.top, extent.x - box.left, extent.y - box.bottom)
+
+
+def shield_end(shield, end, outward):
+    """A met4 pad at one end of a shield, and the via3 in it that ties the shield to the bottom plate.
+
+    end is "top", "left" or "right". The pad widens the shield on its
+    outward side only (+1 for right or up, -1 for left or down), so that it
+    keeps its spacing to the route beside it.
+    """
+    rule = tech.rule
+    enclosure = rule("m4.3")
+    pad = rule("via3.1") + 2 * enclosure
+    widen = pad - rule("m4.1")
+    if end == "top":
+        left = shield.left - widen if outward < 0 else shield.left
+        box = db.Box(left, shield.top - pad, left + pad, shield.top)
+    else:
+        bottom = shield.bottom - widen if outward < 0 else shield.bottom
+        left = shield.right - pad if end == "right" else shield.left
+        box = db.Box(left, bottom, left + pad, bottom + pad)
+    return box, box.enlarged(-enclosure, -enclosure)
+
+
+class BankFrame:
+    """Where a bank's units, lanes and spine lie, in database units.
+
+    Rows count from the bottom, 0 to 3, and columns from the left. Lane k
+    lies in the gap right of column k, and the spine in the gap between
+    rows 1 and 2.
+    """
+
+    def __init__(self, placement):
+        rule = tech.rule
+        grid = tech.dbu(tech.GRID_UM)
+        mim = placement.unit
+        self.side = db.Point(tech.dbu(mim.width), tech.dbu(mim.length))
+        self.centre = on_grid(db.Box(0, 0, self.side.x, self.side.y).center())
+        self.width, self.space = rule("m4.1"), rule("m4.2")
+        self.lane = bank_lane_width()
+        gap = max(self.lane, rule("capm.2a"))
+        self.inset = (gap - self.lane) // 2 // grid * grid
+        self.pitch = db.Point(self.side.x + gap, self.side.y + gap)
+        self.columns = len(placement.rows[0])
+        self.extent = db.Point((self.columns - 1) * self.pitch.x + self.side.x, 3 * self.pitch.y + self.side.y)
+        self.spine_bottom = self.pitch.y + self.side.y + self.inset + self.width + self.space
+
+    def lane_left(self, index):
+        return index * self.pitch.x + self.side.x + self.inset
+
+    def shields(self, index, low, high):
+        left = self.lane_left(index)
+        return (db.Box(left, low, left + self.width, high),
+                db.Box(left + self.lane - self.width, low, left + self.lane, high))
+
+    def route(self, index, low, high):
+        left = self.lane_left(index) + self.width + self.space
+        return db.Box(left, low, left + self.width, high)
+
+    def pad(self, row, column):
+        """Centre of the met4 pad on the unit's top plate."""
+        return db.Point(column * self.pitch.x + self.centre.x, row * self.pitch.y + self.centre.y)
+
+
+# Spine added for each lane of C that joins it. A join opens the spine's
+# shield and the lane's, and Magic gives it about 0.15 fF less than the same
+# length of closed lane. The spine is drawn longer by this much for each
+# join to make that up. The length was fitted to the extracted wiring of
+# mim_bank.
+JOIN_ALLOWANCE_UM = 0.535
+
+
+def bank_lengths(placement, frame):
+    """The top of the slice lanes and the right end of the spine, so that C's wiring equals the slices'.
+
+    C's units each run down from their pad to the spine, and the spine runs
+    from the first of them to its pin. Each slice runs up from its pad to
+    its pin. Both ends stay at least bank_edge() past the outer capm.
+    """
+    grid = tech.dbu(tech.GRID_UM)
+    top_row, bottom_row = placement.rows[1], placement.rows[2]
+    joins = [column for column, letter in enumerate(top_row) if placement.nets.get(letter) == placement.ramp]
+    joins += [column - 1 for column, letter in enumerate(bottom_row) if placement.nets.get(letter) == placement.ramp]
+    first = frame.route(min(joins), 0, 0).center().x
+    ramp_units, slice_units = placement.ramp_units, placement.slice_units
+    pad = frame.pad(2, 0).y
+    drop = pad - (frame.spine_bottom + frame.width // 2)
+    edge = bank_edge()
+    least_spine = frame.extent.x + edge - first
+    allowance = len(joins) * tech.dbu(JOIN_ALLOWANCE_UM)
+    rise = -(-(ramp_units * drop + least_spine - allowance) // slice_units // grid) * grid
+    rise = max(rise, frame.extent.y + edge - pad)
+    return pad + rise, first, first + slice_units * rise - ramp_units * drop + allowance
+
+
+def draw_bank(placement, cell):
+    """Draw the MIM bank of placement into cell, flat, and return the box that its ring clears.
+
+    Each unit's top plate leaves its met4 pad on a stub over its own capm and
+    runs in the lane right of it (top row) or left of it (bottom row). A
+    slice runs out between the dummies to its pin. A unit of C runs to the
+    spine, which leaves to the right. Every lane and the spine lie between
+    two met4 shields at VSS, so that no top plate faces another net's metal
+    and none crosses another net's unit (design review R8).
+    """
+    layout = cell.layout()
+
+    def put(name, box):
+        cell.shapes(layout.layer(*tech.LAYERS[name])).insert(box)
+
+    rule = tech.rule
+    frame = BankFrame(placement)
+    width, space, extent = frame.width, frame.space, frame.extent
+    columns = frame.columns
+    top_row, bottom_row = placement.rows[1], placement.rows[2]
+    half = width // 2
+
+    # place every unit and dummy, without the leaf's pins
+    mim = placement.unit
+    unit_cell = layout.create_cell(f"{mim.name}_unit")
+    mim.draw(unit_cell)
+    for name in ("met4_label", "met4_pin", "met3_label", "met3_pin"):
+        unit_cell.shapes(layout.layer(*tech.LAYERS[name])).clear()
+    for row in range(4):
+        for column in range(columns):
+            cell.insert(db.CellInstArray(unit_cell.cell_index(),
+                                         db.Trans(column * frame.pitch.x, row * frame.pitch.y)))
+
+    top, first, right = bank_lengths(placement, frame)
+    spine = db.Box(first - half, frame.spine_bottom, right, frame.spine_bottom + width)
+    upper = db.Box(-bank_edge(), spine.top + space, right, spine.top + space + width)
+    lower = db.Box(-bank_edge(), spine.bottom - space - width, right, spine.bottom - space)
+
+    # draw each top-row unit's stub and route, and turn them for the unit opposite
+    signal = {net: db.Region() for net in placement.ports}
+    pins = {}
+    cuts = db.Region()
+    for column in range(1, columns - 1):
+        middle = frame.pad(2, column)
+        route = frame.route(column, 0, 0)
+        shapes = [db.Box(middle.x, middle.y - half, route.right, middle.y + half)]
+        left_shield = frame.shields(column, 0, 0)[0]
+        holes = [db.Box(left_shield.left, middle.y - half - space, left_shield.right, middle.y + half + space)]
+        net = placement.nets[top_row[column]]
+        if net == placement.ramp:
+            shapes.append(frame.route(column, spine.bottom, middle.y + half))
+            holes.append(db.Box(frame.lane_left(column) + width, upper.bottom,
+                                frame.lane_left(column) + frame.lane - width, upper.top))
+            pin = None
+        else:
+            shapes.append(frame.route(column, middle.y - half, top))
+            pin = frame.route(column, top - width, top)
+        opposite = placement.nets[bottom_row[columns - 1 - column]]
+        for box in shapes:
+            signal[net].insert(box)
+            signal[opposite].insert(turned(box, extent))
+        for box in holes:
+            cuts.insert(box)
+            cuts.insert(turned(box, extent))
+        if pin is not None:
+            pins[net] = pin
+            pins[opposite] = turned(pin, extent)
+    signal[placement.ramp].insert(spine)
+    pins[placement.ramp] = db.Box(right - width, spine.bottom, right, spine.top)
+
+    # draw the lanes' shields and tie them to the bottom plate at their ends
+    shield = db.Region()
+    vias = []
+    for index in range(columns - 1):
+        for outward, box in zip((-1, 1), frame.shields(index, upper.bottom, top)):
+            shield.insert(box)
+            pad, via = shield_end(box, "top", outward)
+            shield.insert(pad)
+            vias.append(via)
+
+    # tie each dummy's top plate to the shield beside it
+    for row, letters in ((3, placement.rows[0]), (2, top_row)):
+        for column, letter in enumerate(letters):
+            if letter != DUMMY:
+                continue
+            middle = frame.pad(row, column)
+            if column < columns - 1:
+                shield.insert(db.Box(middle.x, middle.y - half, frame.lane_left(column) + width, middle.y + half))
+            else:
+                shield.insert(db.Box(frame.lane_left(column - 1) + frame.lane - width, middle.y - half,
+                                     middle.x, middle.y + half))
+    shield += shield.transformed(db.Trans(2, False, extent.x, extent.y))
+    vias += [turned(via, extent) for via in vias]
+
+    # draw the spine's shields, cut where a route meets the spine
+    for box, outward in ((upper, 1), (lower, -1)):
+        shield.insert(box)
+        for end in ("left", "right"):
+            pad, via = shield_end(box, end, outward)
+            shield.insert(pad)
+            vias.append(via)
+    shield = (shield - cuts).merged()
+
+    for region in signal.values():
+        put("met4", region.merged())
+    put("met4", shield)
+    for via in vias:
+        put("via3", via)
+    for net, box in pins.items():
+        label(cell, net, box, layer="met4")
+
+    # join every bottom plate in one met3 plate, ring it and tie the ring to it
+    plate = db.Box(-bank_edge(), extent.y - top, right, top).enlarged(rule("via3.5"), rule("via3.5"))
+    put("met3", plate)
+    inner = draw_ring(cell, placement.ring, plate, ring_clearance(), pin=None)
+    grid = tech.dbu(tech.GRID_UM)
+    middle = extent.y // 2 // grid * grid
+    for side in (inner.left - ring_width() // 2, inner.right + ring_width() // 2):
+        tab = ring_stack(cell, db.Point(side, middle))
+        if side < plate.left:
+            put("met3", db.Box(tab.left, tab.bottom, plate.left + width, tab.top))
+        else:
+            put("met3", db.Box(plate.right - width, tab.bottom, tab.right, tab.top))
+    label(cell, placement.supply, db.Box(plate.left, plate.bottom, plate.left + 10 * width, plate.top), layer="met3")
+
+    cell.flatten(-1, True)
+    return plate
+
+
+def ring_stack(cell, centre):
+    """Draw a via, met2 and via2 on a ring's met1 at centre, and return the met3 that must cover the via2."""
+    layout = cell.layout()
+    rule = tech.rule
+
+    def put(name, box):
+        cell.shapes(layout.layer(*tech.LAYERS[name])).insert(box)
+
+    via = db.Box(centre.x - via_size() // 2, centre.y - via_size() // 2,
+                 centre.x + via_size() - via_size() // 2, centre.y + via_size() - via_size() // 2)
+    size = rule("via2.1a")
+    via2 = db.Box(centre.x - size // 2, centre.y - size // 2, centre.x + size // 2, centre.y + size // 2)
+    put("via", via)
+    put("via2", via2)
+    put("met2", via2.enlarged(rule("via2.4a"), rule("via2.4a")))
+    return via2.enlarged(rule("m3.4"), rule("m3.4"))

@@ -37,11 +37,13 @@ def region(layout, name):
 def ring_fault(layout):
     """Why no closed ring of tap surrounds every device of the layout, or None when one does.
 
-    A device is a gate, diff under poly, or a resistor body, poly under the
-    poly resistor marker. A ring surrounds the devices when one of the holes
-    of a merged tap polygon holds all of them.
+    A device is a gate, diff under poly, a resistor body, poly under the
+    poly resistor marker, or a MIM capacitor's capm. A ring surrounds the
+    devices when one of the holes of a merged tap polygon holds all of them.
     """
-    devices = (region(layout, "diff") & region(layout, "poly")) + (region(layout, "poly") & region(layout, "poly_res"))
+    devices = ((region(layout, "diff") & region(layout, "poly"))
+               + (region(layout, "poly") & region(layout, "poly_res"))
+               + region(layout, "capm"))
     if devices.is_empty():
         return "no device found in the layout"
     taps = list(region(layout, "tap").each())

@@ -23,3 +23,20 @@ LEAVES = {leaf.name: leaf for leaf in (
     MimUnit(5.4, 5.4),
     MimUnit(10.0, 6.0),
 )}
+
+
+def catalogue_leaf(owner, kind, width, length, refusal):
+    """The catalogue's leaf of kind at width by length, or refusal raised for owner.
+
+    A composite's unit must be a leaf of this table, so that it is signed
+    off on its own.
+    """
+    try:
+        leaf = kind(width, length)
+    except ValueError as error:
+        raise refusal(f"{owner}: unit refused, {error}") from None
+    if leaf.name not in LEAVES:
+        raise refusal(
+            f"{owner}: unit {leaf.name} is not a leaf of the catalogue; add it to wadtile/leaves/catalog.py "
+            f"so that it is signed off on its own")
+    return leaf

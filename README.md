@@ -46,7 +46,7 @@ imports was served under its own name.
 
 | configuration | what it signs off | run by |
 |---|---|---|
-| `signoff/library.toml` | every library cell and matched array, with the leaf benches, the `mirror` bench, the reference string's `string` and `tap_settling` benches, and the faults `ring_deleted`, `ladder_short_lvs` and `ladder_short_taps` | `make test` |
+| `signoff/library.toml` | every library cell and matched array, with the leaf benches, the `mirror` bench, the reference string's `string` and `tap_settling` benches, the MIM bank's `mim` bench and coupling check, and the faults `ring_deleted`, `ladder_short_lvs`, `ladder_short_taps` and `mim_spacing` | `make test` |
 | `signoff/interpolator.toml` | the interpolator, with `codes`, `ramp` and `mismatch` | `make test` |
 | `signoff/interpolator_mc.toml` | the interpolator's 40-run Monte Carlo | `make mc40` |
 
