@@ -57,8 +57,9 @@ def test_wiring_of_one_net():
 def test_just_past_limit(tmp_path, capsys, value, past):
     text = bank(f"C1 RAMP CB0 {value}", "C2 RAMP CB1 0.001f", "C3 CB0 VSS 1f")
     figure = float(value[:-1])
-    assert largest(couplings(text, "RAMP", ["CB0", "CB1"])) == ("CB0", figure)
-    assert (figure > LIMIT) is past
+    worst = largest(couplings(text, "RAMP", ["CB0", "CB1"]))
+    assert worst == ("CB0", figure)
+    assert (worst[1] > LIMIT) is past
 
     path = tmp_path / "bank.spice"
     path.write_text(text)
