@@ -55,6 +55,19 @@ def test_command_benches_name_their_cell():
         assert "$SIGNOFF_NETLIST" in bench["command"]
 
 
+def test_coupling_command_follows_the_bank():
+    """The coupling command names the library bank's RAMP, its slices and the row's figure."""
+    bench = next(bench for bench in CONFIG["bench"] if bench["name"] == "mim_coupling")
+    cell = next(cell for cell in library.CELLS if cell.name == bench["cell"])
+    words = bench["command"].split()
+    option = {words[index]: words[index + 1] for index in range(len(words) - 1) if words[index].startswith("--")}
+    print(f"{bench['name']}: {option}")
+    assert option["--victim"] == cell.plates[0] == cell.placement.ramp
+    assert option["--aggressors"].split(",") == list(cell.slices)
+    figures = [row["figure"] for row in CONFIG["spec"] if row["figure"].startswith("mim_coupling.")]
+    assert figures == [f"mim_coupling.{option['--figure']}"]
+
+
 @pytest.mark.parametrize("cell", MOS_CELLS, ids=lambda cell: cell.name)
 @pytest.mark.parametrize("point", POINTS)
 def test_plain_device_is_the_netlister_line(cell, point):
