@@ -3,9 +3,11 @@
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/library.toml signoff/interpolator.toml
+CONFIGS := signoff/library.toml signoff/v2i.toml signoff/interpolator.toml
+SIZING := designs/interpolator/sizing.py
+GENERATED := operating_point.spice v2i_currents.csv sizing_tables.rst
 
-.PHONY: all views test pytest ring-check signoff mc40 clean
+.PHONY: all views test pytest ring-check sizing sizing-check signoff mc40 clean
 
 all: views
 
@@ -18,10 +20,24 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed
 	$(PYTHON) -m wadtile.build build
 
-test: pytest ring-check signoff
+test: pytest ring-check sizing-check signoff
 
 pytest: views
 	$(PYTHON) -m pytest -v
+
+# Size the interpolator by hand analysis and write its generated files
+sizing: $(VENV)/installed
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) $(SIZING)
+
+# Run the sizing script into build/sizing and compare with the committed files
+sizing-check: $(VENV)/installed
+	mkdir -p build/sizing
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) $(SIZING) --output build/sizing
+	@for file in $(GENERATED); do \
+		cmp -s build/sizing/$$file designs/interpolator/$$file \
+			|| { echo "designs/interpolator/$$file differs from what make sizing writes"; exit 1; }; \
+	done
+	@echo "generated sizing files match"
 
 # Find a closed tap ring around every matched array in the built GDS
 ring-check: views

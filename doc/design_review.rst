@@ -18,7 +18,9 @@ rule changes of R19 to R23 and R27 to R30 are carried into the same section
 Rows R18, R31 and R32 are findings of the library's own leaf benches, R33
 is a finding of its first matched arrays, and R34 is a finding of its mirror
 arrays. R44 and R45 are findings of its reference string, and R46 and
-R47 of its MIM bank. Rows R35 to R43
+R47 of its MIM bank. Rows R48 to R57 are findings of the sizing script
+``designs/interpolator/sizing.py`` and of the V2I and the dynamic flip-flop
+at schematic level. Rows R35 to R43
 are the findings of the reviews after the mirror arrays in "Design review of
 the architecture", and their fixes are in the plan.
 
@@ -788,4 +790,127 @@ work starts, and its findings are added here as new rows.
      - None yet. The coupling row ``coupling_mim_bank`` reads the met4
        alone.
      - Open. Reasoned, not measured.
-
+   * - R48. The 1:16 mirror's gate holds back the V2I's loop (V2I)
+     - The library's pfet 1:16 mirror puts the V2I's branch unit and the
+       sixteen ramp units on one gate of 2.1 pF, and each unit needs 1.45 to
+       1.68 V of gate drive at 6.25 uA, so the amplifier drives the gate
+       between 0.12 and 0.35 V and slews it about 1.5 V at power-up. No
+       filter fits between the branch unit and the ramp units. The
+       start-up pull-down overshoots, the amplifier's 0.9 uA tail then slews
+       the gate back, and the loop rings. The mirrored current settles to
+       0.1 % in 1.14 us at tt_hot and not within the 2 us run at ff_cold,
+       against 0.4 us.
+     - High. The wake-up bench and the settling of every bench from .ic
+       depend on it.
+     - Partly fixed. The amplifier reads a tracked and held copy of a
+       plate's level, which keeps the 125 MHz ripple at 0.020 to 0.046 %
+       without a filter at the gate. The settling is not fixed. A slew
+       boost, a start-up pull-down that stops at a replica's level, or
+       mirror units of less gate capacitance are the candidates.
+     - ``v2i_settling`` of ``v2i`` in ``signoff/v2i.toml``, run by
+       ``signoff run signoff/v2i.toml`` on issue 16.
+     - Open, on ``signoff/pending``.
+   * - R49. The amplifier holds the plate a few mV below VBIAS (V2I)
+     - The amplifier's output sits between 0.12 and 0.35 V and its diode
+       higher, so its input pair and load carry unequal currents. A run of
+       the bench's deck that also saved the amplifier's nodes, outside the
+       bench, held the sampled level 2 to 8 mV below VBIAS, lowest at
+       ss_cold. The sizing script's hand model leaves this out, and the
+       mirrored current lies 0.27 to 1.36 % below its value. The current
+       over M x VBIAS x f x CBIAS of the drawn units runs from 1.013 at
+       ss_hot to 1.034 at ff_hot, a spread of 2 % against a slope budget of
+       0.5 %.
+     - High. RAMP's parasitics can follow the slices' switches and wiring
+       but not an amplifier's offset.
+     - None yet. A second gain stage, an offset store on the non-overlap
+       phases, or a higher gate level would each cut it.
+     - ``v2i_current`` of ``v2i``, within 1 %, and the printed
+       ``current_ratio``, run by ``signoff run signoff/v2i.toml`` on issue
+       16.
+     - Open, on ``signoff/pending`` at ss_hot and ff_hot.
+   * - R50. The default reltol stops the V2I's transient (V2I)
+     - With ngspice's reltol of 1e-3, the V2I's transient stops near 130 ns
+       at every corner with "timestep too small", with trapezoidal and Gear
+       integration alike.
+     - Medium. The plan counts on reltol 2e-3 to save a quarter of every
+       whole-block run.
+     - ``benches/v2i.sp`` sets reltol 1e-4, which runs through. The lever
+       is checked again on the ramp core.
+     - The ``v2i`` bench at six corners on issue 16.
+     - Fixed for the bench. The lever is open.
+   * - R51. The counter's clock costs more than the plan allows (V2I)
+     - Six dynamic flip-flops and their clock buffer switch at 500 MHz. The
+       ``v2i`` bench reads the V2I's own supply, ``supply_ua``, at 70 to
+       80 uA, of which the branch and the amplifier take about 8 uA,
+       against 20 uA for the V2I and the divide-by-32 in the plan's power
+       table. The sizing script's first estimate, 36 uA from C x VDD x f
+       with 40 fF, was half the measured figure, and its input is now
+       80 fF.
+     - Low. The power table stays within 1.5 mW.
+     - None. Gating the clock would leave dynamic nodes floating longer
+       than a period.
+     - ``make sizing``, power table, and ``supply_ua`` of ``v2i``.
+     - Recorded.
+   * - R52. The whole block holds more than 900 devices (sizing)
+     - Counted part by part, the interpolator holds 1,639 extracted MOS
+       devices, 1,249 with the library's own flip-flops and 1,213 with
+       dummies at the row ends only. The run-time table comes to 395
+       core-minutes after reltol 2e-3 and bypass, against 360, and the
+       6 ns dwells cannot be taken because of R53.
+     - High. CI cannot run the whole-block benches within the hour.
+     - None yet. The DAC trees and the code registers hold 400 devices and
+       are the next place to cut.
+     - ``make sizing``, device and run-time tables.
+     - Open.
+   * - R53. The DAC trees cannot settle by the first crossing (sizing)
+     - Behind the library's string, whose units the kit models at 87 to
+       118 ohm, the best tree found, single nfet_01v8_lvt switches of 1 by
+       0.15 um, settles a 31-LSB step to 0.05 LSB in 22.9 to 31.9 ns, so
+       the idle tree is set 17 periods ahead. Its switching charge still
+       leaves 0.51 to 1.12 LSB at the follower's gate at the first
+       crossing, against 0.5 LSB for ``code_update``, and codes can change
+       no more often than every 34 ns.
+     - High. The ``codes`` bench's 8 ns dwells and ``code_update`` cannot
+       be met as planned.
+     - None yet. Cancelling the switching charge, or a string of lower
+       capacitance to ground, are the candidates.
+     - ``make sizing``, DAC tables.
+     - Open.
+   * - R54. No RAMP follower holds its lag change within 0.5 ps (sizing)
+     - The follower study ``benches/review/follower_lag.sh`` measured every
+       pfet_01v8_lvt follower it tried with its current source and
+       junctions. The lag changes from code 0 to code 31 by 1.5 ps at
+       200 uA and by 4.1 to 12.9 ps for the chosen 32 by 0.35 um at 40 uA,
+       whose swing falls to 166 mV at 125 C. A super source follower rang.
+     - High. R38's fix does not hold as planned.
+     - None yet. The comparator's load, VCTRL's place, the follower or the
+       budget line must change.
+     - ``make sizing``, follower tables, and the study.
+     - Open.
+   * - R55. Benches from .ic need 0.29 to 0.66 us to settle (sizing)
+     - From the tt_hot operating point the DC servo needs 295 ns to bring
+       RAMP's centre within 0.3 mV, the dump node 386 ns and the mismatch
+       runs 662 ns, against the plan's 0.1 us.
+     - Medium. The run-time table grows with it.
+     - None yet. The table is planned again when the ramp core is measured.
+     - ``make sizing``, settling table.
+     - Open.
+   * - R56. The block is larger than 30,000 um2 (sizing)
+     - The string of R45's 5.73 by 0.51 um units takes 18,548 um2 and
+       carries 26.5 to 35.9 uA, so the area table comes to 41,038 um2.
+       The power table comes to 1.15 mW, within 1.5 mW.
+     - Medium.
+     - None yet.
+     - ``make sizing``, power and area tables.
+     - Open.
+   * - R57. The dynamic flip-flop's output dips when it holds a one (library)
+     - With QB high and D low, QB dips at each rising clock edge while its
+       stage-3 pull-down conducts before n2 falls. A run of the cell with
+       the bench's load at ff and 125 C, outside the bench, showed QB at
+       1.58 V, 12 % below the rail.
+     - Low. The flip-flop toggles at all six corners, and the V2I's
+       counter and decoder give their slice phases in the timing test.
+     - None. No size tried kept the dip within 10 % at ff_hot.
+     - ``dynamic_flip_flop`` bench in ``signoff/v2i.toml`` and
+       ``tests/test_v2i_timing.py``, which ran at tt and 27 C only.
+     - Recorded.

@@ -1738,3 +1738,390 @@ with a ``tool:`` reason, and ``tests/test_ring_closure.py`` stands in. It
 checks that tap, li1 and met1 each form one loop with one hole around the
 inner box and that pin B lies on the met1 loop, and it fails a ring with a
 5 nm gap cut into it. DRC and extraction of both rings pass.
+
+Kit model parameters
+--------------------
+
+``wadtile/models.py`` gives a hand analysis, such as the interpolator's
+sizing script, the kit's model parameters at each corner, read from the
+kit's files rather than typed in. For a corner it reads
+``parameters_fet_PROCESS.spice``, ``parameters_res_RES.spice``,
+``parameters_cap_CAP.spice`` and ``models_global.spice`` under
+``$PDK_ROOT/sky130A/libs.tech/combined/continuous``, in the order in which
+each section of the ``sky130.lib.spice`` there includes them. The device
+subckts and model cards come from ``models_fet.spice``,
+``models_resistors.spice`` and ``models_capacitors.spice`` in the same
+folder. Each file is read once for each ``Kit``.
+
+The kit writes its values as ngspice expressions, and the module evaluates
+them with its own small evaluator. It knows numbers, parameter names,
+``+ - * / ** ^``, parentheses and ``sqrt``, ``exp``, ``log``, ``min``,
+``max`` and ``abs``. A product that holds ``process_mc_factor`` or
+``mismatch_factor`` is a Monte Carlo term and counts as 0, so the figures
+are those of the corner without mismatch. Anything else, a scale suffix
+such as ``0.15u`` or an undefined name included, fails with a
+``ModelError`` that names the file and line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - call
+     - result
+   * - ``read_corners(path)``
+     - the ``[[corner]]`` tables of a limits file such as
+       ``signoff/interpolator.limits.toml``, each a ``Corner`` with
+       ``name``, ``process``, ``vdd``, ``temp``, ``res`` and ``cap``
+   * - ``Kit(root=None)``
+     - the models under ``root/continuous``, by default
+       ``$PDK_ROOT/sky130A/libs.tech/combined``
+   * - ``kit.mim(corner)``
+     - the MIM model, with ``area_f_per_um2``, ``grow_um`` and
+       ``capacitance(w_um, l_um)`` in F
+   * - ``kit.resistor(device, w_um, l_um, corner)``
+     - the resistance in ohm at the corner's temperature
+   * - ``kit.mos(device, w_um, l_um, corner)``
+     - a ``MosModel``, the bin that ngspice picks for that size, with its
+       parameters evaluated
+   * - ``model.threshold(temperature_c, source_body_v=0.0)``
+     - the threshold magnitude in V
+   * - ``model.beta(w_um, l_um, temperature_c)``
+     - the square-law factor u Cox Weff/Leff in A/V2
+   * - ``model.gate_capacitance(w_um, l_um)``
+     - Cox Weff (l - 2 dlc) and both overlaps, in F
+   * - ``model.overlap_capacitance(w_um)``
+     - the gate-drain overlap in F
+   * - ``model.junction_capacitance(area_um2, perimeter_um, reverse_v=0.0, gate_edge_um=0.0)``
+     - the source or drain junction capacitance in F
+
+``read_corners`` refuses a missing or garbled file, a file without corners,
+a corner without ``name``, ``process``, ``vdd`` or ``temp``, a process other
+than tt, ss, ff, sf and fs, and a ``res`` or ``cap`` other than nom, high
+and low. A corner that names neither takes nom.
+
+``kit.mim`` reads ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` and gives
+``sw_cap_mim_ca`` (w + dw)(l + dw), which is what the
+``sky130_fd_pr__cap_mim_m3_1`` subckt computes. It checks that formula
+against the subckt at two shapes, so a perimeter term added to the kit
+would fail it. ``kit.resistor`` adds up the resistors that form one chain
+between the subckt's first two ports, each the model's ``rsh`` times l over
+w with its ``tc1`` and ``tc2`` about its ``tnom``. For
+``sky130_fd_pr__res_high_po`` these are the head and the body.
+
+``kit.mos`` works for ``sky130_fd_pr__nfet_01v8``, ``pfet_01v8``,
+``nfet_01v8_lvt`` and ``pfet_01v8_lvt``. It evaluates the wrapper's
+instance line at the size you give, with mult = 1, and picks the bin whose
+``lmin`` and ``lmax``, ``wmin`` and ``wmax`` hold it. A size in no bin fails
+with the device, w and l, where ngspice says "could not find a valid
+modelname". The narrowest bin of each of the four starts at 0.42 um. The
+bin's ``vth0``, ``u0``, ``k1``, ``k2``, ``kt1``, ``kt2``, ``ute``, ``vsat``
+and ``at`` include their length and width terms. ``vth0`` carries the
+wrapper's ``delvto`` and keeps the card's sign, so it is negative for a
+pfet, and ``threshold_v`` is its magnitude.
+
+What the module leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The MOS figures are for hand analysis and leave out most of BSIM4.
+
+- ``beta`` is the square-law factor, with u0 (T/Tnom)\ :sup:`ute` and no
+  field, velocity saturation or series resistance terms.
+- ``threshold`` adds BSIM4's temperature term (kt1 + kt2 Vbs)(T/Tnom - 1)
+  and the simple body effect k1 (sqrt(phi + Vsb) - sqrt(phi)) with
+  phi = 0.8 V to ``vth0``. It leaves out k2, DIBL and the short-channel and
+  narrow-width terms, so it is a long-channel figure. ngspice gives a short
+  or narrow device a threshold well away from it.
+- ``gate_capacitance`` uses Cox from ``toxe`` and Weff = w - 2 wint. In
+  strong inversion BSIM4's capMod 2 puts the inversion charge below the
+  oxide, and ngspice gives less.
+- ``junction_capacitance`` takes the card's values at ``tnom`` without
+  their temperature terms. As in BSIM4, ``perimeter_um`` excludes the gate
+  edge, which you give as ``gate_edge_um``. For a drain of ``pd``, give
+  pd - w and w.
+
+Checks against ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_models.py`` runs ngspice on the kit's wrappers in the test's
+temporary folder, in batch mode on one thread. The figures below are from
+``build/venv/bin/python -m pytest -q -s tests/test_models.py``. The
+``sky130_fd_pr__nfet_01v8`` is 4 um by 0.5 um at tt and 27 C, at vgs =
+1.8 V and vds = 0, with ad = 1.16 um2 and pd = 8.58 um. The long lvt
+devices are 7 um by 8 um at ss and 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - module
+     - ngspice
+     - agreement asked
+   * - gate capacitance, ``cgg``
+     - 17.7547 fF
+     - 15.0137 fF
+     - 20 %
+   * - drain junction at 0 V, ``capbd``
+     - 2.6872 fF
+     - 2.6835 fF
+     - 10 %
+   * - ``nfet_01v8_lvt`` threshold
+     - 0.4394 V
+     - 0.4465 V
+     - 20 mV
+   * - ``pfet_01v8_lvt`` threshold
+     - 0.5485 V
+     - 0.5501 V
+     - 20 mV
+
+The gate figure reads 18 % above ngspice's, the inversion charge that the
+module leaves out. A factor of 2 or a lost sign fails each row, and so does
+a ``delvto`` left out or of the wrong sign. The same run checks that the
+module picks ngspice's bin for the 4 um device and for two sizes on bin
+edges.
+
+Dynamic flip-flop
+-----------------
+
+``dynamic_flip_flop`` is the library's own edge-triggered flip-flop for the
+V2I's divide-by-32 counter and the code registers (design review R42). It
+has nine devices where a ``sky130_fd_sc_hd`` ``dfxtp_1`` has 24. It is held
+on its schematic, ``wadtile/cells/dynamic_flip_flop.spice``, and has no
+layout yet. ``make views`` copies the schematic to
+``build/spice/dynamic_flip_flop.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``D``
+     - input
+     - data
+   * - ``CLK``
+     - input
+     - clock, sampled on its rising edge
+   * - ``QB``
+     - output
+     - not D as sampled at the last rising edge
+   * - ``VDD``
+     - supply
+     - 1.8 V, and the pfet bodies
+   * - ``VSS``
+     - ground
+     - 0 V, and the nfet bodies
+
+Function
+~~~~~~~~
+
+The cell is a true single-phase-clock flip-flop in three stages. While CLK
+is low, stage 1 puts not D on node n1, stage 2 precharges node n2 high, and
+QB keeps its level. At the rising edge stage 2 evaluates, so n2 becomes D,
+and stage 3 drives QB to not D. While CLK is high, a change of D can only
+pull n1 low, which no longer moves n2, so QB keeps not D until the next
+rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - n1
+     - n2
+     - QB
+   * - low
+     - not D, driven
+     - high, precharged
+     - held, floating
+   * - rising edge
+     - held
+     - D
+     - not D
+   * - high
+     - held, floating when high
+     - held, floating when high
+     - not D, driven
+
+Each of n1, n2 and QB floats for up to half a clock period in one of its
+states, so the cell needs a running clock. It is sized for 500 MHz, where
+nothing floats longer than 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind
+     - w (um)
+     - l (um)
+     - stage and gate
+   * - ``XM1``
+     - ``sky130_fd_pr__pfet_01v8``
+     - 1
+     - 0.15
+     - 1, D
+   * - ``XM2``
+     - ``sky130_fd_pr__pfet_01v8``
+     - 1
+     - 0.15
+     - 1, CLK
+   * - ``XM3``
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+     - 1, D
+   * - ``XM4``
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - 0.15
+     - 2, CLK, precharge
+   * - ``XM5``
+     - ``sky130_fd_pr__nfet_01v8``
+     - 1.26
+     - 0.15
+     - 2, n1
+   * - ``XM6``
+     - ``sky130_fd_pr__nfet_01v8``
+     - 2.1
+     - 0.15
+     - 2, CLK
+   * - ``XM7``
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.84
+     - 0.15
+     - 3, n2
+   * - ``XM8``
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+     - 3, CLK
+   * - ``XM9``
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+     - 3, n2
+
+Every device is one finger of a width that the MOS finger leaf draws. The
+stage-3 nfets are at the least width and XM6 is wide because of the edge
+dip that section Special cases describes.
+
+Bench
+~~~~~
+
+``benches/dynamic_flip_flop.sp`` wires the cell as a divide-by-two. QB
+feeds D through a buffer of two kit inverters, because the cell itself
+inverts. QB carries the buffer's first inverter and two more inverters of
+the same size, nfet 0.42 um and pfet 0.84 um. CLK is a 500 MHz square wave
+with 50 ps edges. The deck runs 40 ns and prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``toggles``
+     - 1 when QB changed state on each of the last 16 rising edges and every
+       sample of QB, taken 20 ps before each edge, lies within 10 % of a rail
+   * - ``clock_to_q_rise_ps``
+     - the worst delay over the last 10 edges from CLK's 50 % rising
+       crossing to QB's 50 % rising crossing
+   * - ``clock_to_q_fall_ps``
+     - the same for QB falling
+
+The deck prints the delays only when ``toggles`` is 1. Sign-off holds the
+three figures in ``signoff/v2i.toml``.
+
+You run the deck alone through a wrapper that follows its title line with
+``.param vdd=1.8``, ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" PROCESS``,
+``.temp TEMP`` and ``.include`` of the cell, and then runs ``ngspice -b`` on
+one thread. ``tests/test_dynamic_flip_flop.py`` writes such a wrapper with
+its ``wrapper`` function. The resistor and capacitor corners change nothing
+here, because the cell and the bench hold no resistor or capacitor device.
+The figures below are from that wrapper at each corner of
+``signoff/interpolator.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``toggles``
+     - ``clock_to_q_rise_ps``
+     - ``clock_to_q_fall_ps``
+   * - tt_hot, tt and 125 C
+     - 1
+     - 60.53
+     - 65.03
+   * - tt_cold, tt and -40 C
+     - 1
+     - 62.99
+     - 49.37
+   * - ss_hot, ss and 125 C
+     - 1
+     - 69.56
+     - 80.99
+   * - ss_cold, ss and -40 C
+     - 1
+     - 72.87
+     - 58.39
+   * - ff_hot, ff and 125 C
+     - 1
+     - 53.73
+     - 54.39
+   * - ff_cold, ff and -40 C
+     - 1
+     - 56.93
+     - 42.68
+
+Tests
+~~~~~
+
+``build/venv/bin/python -m pytest -q -s tests/test_dynamic_flip_flop.py``
+runs the bench at tt and 27 C and at ff and 125 C and asks for
+``toggles`` = 1 and delays from 20 to 300 ps. At tt and 27 C the rise reads
+61.97 ps and the fall 55.81 ps. A copy of the cell with D and CLK swapped
+reads ``toggles`` = 0.
+
+The same file checks the deck's own measures on a QB written as a
+piecewise-linear source in place of the cell. The worst delay is found
+wherever it lies in the last 10 edges, and a larger delay before them is
+left out. A level 5 mV past 10 % of either rail gives ``toggles`` = 0, and
+5 mV inside gives 1. A missed toggle at edge 4 or 19 gives 0, and at edge 3,
+just before the last 16, gives 1. A stuck QB prints ``toggles`` = 0 and no
+delay, and a missing cell or an unparsed figure fails the run.
+
+The hold check clocks the cell at ff and 125 C, where leakage is largest,
+with D held low and then high, so that QB floats for the 1 ns of each low
+clock phase and n2 floats high for each high phase. The same command gave
+these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node, D
+     - level while floating
+   * - QB high, D low
+     - 1.8837 to 1.9078 V
+   * - QB low, D high
+     - -0.0874 to -0.0646 V
+   * - n2 high, D high
+     - at least 1.9271 V
+
+Each floating level stays within 10 % of its rail. QB steps past its rail
+as CLK falls, by coupling from the clocked nodes.
+
+The hand check takes the stage-3 pull-down, XM8 and XM9 in series, from the
+kit's model at tt and 27 C by an ngspice DC sweep. Its resistance is the
+mean of VDD over the current at VDD and VDD/2 over the current at VDD/2,
+12,882 ohm. The load is the gate charge of the bench's three inverters over
+a full swing, 4.830 fF. So 0.69 RC is 42.93 ps, and the measured fall delay
+of 55.81 ps is 1.300 times it. The estimate leaves out the clock's 50 ps
+edge and the cell's own drain capacitance on QB, so the test accepts 0.9 to
+1.9 times the estimate, which fails a delay off by a factor of 2 either
+way.
+
+Special cases
+~~~~~~~~~~~~~
+
+When QB is high and D stays low, QB dips briefly at each rising edge,
+because XM8 and XM9 conduct until n2 has fallen. With the bench's load at
+ff and 125 C, the hold check's run shows QB down to 1.5836 V, 0.2164 V
+below the rail. A smaller load on QB deepens the dip. Where the dip would
+matter, such as at the gate of an analogue switch, read QB through an
+inverter.

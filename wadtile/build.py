@@ -3,11 +3,12 @@
 import sys
 from pathlib import Path
 
-from wadtile import decks, library
+from wadtile import decks, library, schematics
 
 
 def build(folder):
-    """Write each cell's GDS and SPICE to folder/gds and folder/spice, and the decks to folder/benches."""
+    """Write each cell's GDS and SPICE to folder/gds and folder/spice, the schematic views of cells and
+    blocks held on their schematics, and the decks to folder/benches."""
     folder = Path(folder)
     (folder / "gds").mkdir(parents=True, exist_ok=True)
     (folder / "spice").mkdir(parents=True, exist_ok=True)
@@ -15,6 +16,7 @@ def build(folder):
         print(f"build: {cell.name}")
         library.layout_of(cell).write(str(folder / "gds" / f"{cell.name}.gds"))
         (folder / "spice" / f"{cell.name}.spice").write_text(cell.spice())
+    schematics.write(folder / "spice")
     decks.write(folder / "benches")
 
 

@@ -1,0 +1,150 @@
+"""Sizing script: refusals, the V2I's device count and a hand-checked operating point."""
+
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "interpolator"
+sys.path.insert(0, str(DESIGN))
+
+import sizing  # noqa: E402
+from analysis import generated, netlists, plan, v2i  # noqa: E402
+from analysis.tables import Table  # noqa: E402
+from wadtile import models  # noqa: E402
+
+CORNERS = models.read_corners(ROOT / "signoff" / "interpolator.limits.toml")
+INPUTS = tomllib.loads((DESIGN / "sizing.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return models.Kit()
+
+
+@pytest.fixture(scope="module")
+def results(kit, monkeypatch_module):
+    found = {}
+    print("running the plan and v2i sections at the six corners")
+    plan.analyse(INPUTS["plan"], kit, CORNERS, found)
+    v2i.analyse(INPUTS["v2i"], kit, CORNERS, found)
+    return found
+
+
+@pytest.fixture(scope="module")
+def monkeypatch_module():
+    # The sections read their netlists by paths from the project's root
+    previous = Path.cwd()
+    os.chdir(ROOT)
+    yield
+    os.chdir(previous)
+
+
+def test_missing_inputs_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sizing inputs"):
+        sizing.read_inputs(tmp_path / "absent.toml")
+
+
+def test_garbled_inputs_refused(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("[plan\nvdd = 1.8\n")
+    with pytest.raises(sizing.SizingError, match="garbled"):
+        sizing.read_inputs(path)
+
+
+def test_missing_section_refused(tmp_path):
+    path = tmp_path / "sizing.toml"
+    text = (DESIGN / "sizing.toml").read_text()
+    text = text.replace("[v2i]\n", "[v2i_renamed]\n", 1).replace("[v2i.", "[v2i_renamed.")
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="v2i"):
+        sizing.read_inputs(path)
+
+
+def test_missing_key_refused(tmp_path):
+    path = tmp_path / "sizing.toml"
+    text = (DESIGN / "sizing.toml").read_text()
+    path.write_text(text.replace("units = 576\n", "", 1))
+    with pytest.raises(sizing.SizingError, match="units"):
+        sizing.run(path)
+
+
+def test_main_exits_two_on_refusal(tmp_path, capsys):
+    assert sizing.main(["--inputs", str(tmp_path / "absent.toml"), "--output", str(tmp_path)]) == 2
+    assert "no sizing inputs" in capsys.readouterr().err
+
+
+def test_table_refuses_a_short_row():
+    table = Table("t", ["a", "b"])
+    with pytest.raises(ValueError, match="takes 2 cells"):
+        table.add(1)
+
+
+def test_v2i_device_count_by_hand():
+    found = netlists.subcircuits(ROOT / path for path in INPUTS["v2i"]["netlists"])
+    # clock buffer 4, counter 6 flip-flops of 9, 2 inverters of 2, 3 NOR of 4,
+    # an inverter of 2, 4 stages of 4 and 2 besides the flip-flop, an AOI of 6;
+    # sample and hold a NOR of 4 and 5 MOS devices besides its MIM unit
+    counter = 6 * 9 + 2 * 2 + 3 * 4 + 2 + 4 * 6 + 6
+    hand = 4 + counter + 8 * 4 + 8 * 4 + (4 + 5) + 8 + 45
+    counted = netlists.count("v2i", found)
+    print(f"v2i MOS devices: counted {counted}, by hand {hand}")
+    assert counted == hand
+    assert netlists.count("dynamic_flip_flop", found) == 9
+
+
+def test_part_groups_refuse_an_orphan():
+    found = netlists.subcircuits(ROOT / path for path in INPUTS["v2i"]["netlists"])
+    groups = dict(INPUTS["v2i"]["parts"])
+    groups.pop("amplifier")
+    with pytest.raises(ValueError, match="XINPUT of v2i falls in 0 groups"):
+        netlists.parts("v2i", found, groups)
+
+
+def test_unknown_subcircuit_refused(tmp_path):
+    path = tmp_path / "one.spice"
+    path.write_text(".subckt one A B\nX1 A B missing_cell\n.ends one\n")
+    found = netlists.subcircuits([path])
+    with pytest.raises(ValueError, match="missing_cell"):
+        netlists.count("one", found)
+
+
+def test_operating_point_by_hand(results):
+    # Taps are fractions of VDD, and the drawn current is M x VBIAS x f x
+    # CBIAS with the kit's 2 fF/um2 x (w + 0.15)(l + 0.15) at tt
+    vbias = 1.8 * 256 / 576
+    unit = 2e-15 * (5.4 + 0.15) ** 2
+    hand = 16 * vbias * 500e6 / 32 * 8 * unit
+    found = results["plan"]["ramp_current_a"]["tt_hot"]
+    drawn = results["v2i"]["expected"]["tt_hot"]["drawn_ua"] * 1e-6
+    print(f"VBIAS {results['plan']['vbias_v']:.4f} V, ramp current by hand {hand * 1e6:.3f} uA, "
+          f"plan {found * 1e6:.3f} uA, v2i drawn {drawn * 1e6:.3f} uA")
+    assert results["plan"]["vbias_v"] == pytest.approx(0.8, rel=1e-9)
+    assert results["plan"]["vctrl_v"] == pytest.approx(1.8 * 239 / 576, rel=1e-9)
+    assert found == pytest.approx(hand, rel=1e-4)
+    assert drawn == pytest.approx(hand, rel=1e-4)
+
+
+def test_expected_current_above_drawn_by_the_slice_parasitics(results):
+    for corner in CORNERS:
+        row = results["v2i"]["expected"][corner.name]
+        print(f"{corner.name}: drawn {row['drawn_ua']:.3f}, schematic {row['schematic_ua']:.3f}, "
+              f"extracted {row['extracted_ua']:.3f} uA")
+        assert row["drawn_ua"] < row["schematic_ua"] < row["extracted_ua"] < 1.25 * row["drawn_ua"]
+
+
+def test_generated_table_reads_back(results, tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import v2i_post
+    path = tmp_path / "v2i_currents.csv"
+    path.write_text(generated.v2i_currents(results, CORNERS))
+    table = v2i_post.read_currents(path)
+    assert set(table) == {corner.name for corner in CORNERS}
+    assert table["tt_hot"]["schematic_ua"] == pytest.approx(results["v2i"]["expected"]["tt_hot"]["schematic_ua"],
+                                                            rel=1e-6)

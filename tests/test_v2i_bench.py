@@ -1,0 +1,64 @@
+"""The v2i bench's current against the hand value of M x VBIAS x f x CBIAS, one run at tt_hot."""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_hot"
+# A factor of 2 in M, f, VBIAS or CBIAS, or a missing group of slices, moves
+# the current by far more than the 5 % that the slice switches' charge,
+# the amplifier's offset and the mirror's drain voltages may add
+TOLERANCE = 0.05
+
+
+def hand_current():
+    """M x VBIAS x f x CBIAS with the kit's MIM model at tt: 2 fF/um2 x (w + 0.15)(l + 0.15)."""
+    vbias = 1.8 * 256 / 576
+    slice_capacitance = 2e-15 * (5.4 + 0.15) * (5.4 + 0.15)
+    return 16 * vbias * (500e6 / 32) * 8 * slice_capacitance
+
+
+def bench_figures(text):
+    """The figures of the line 'v2i tt_hot: name=value, ...' that signoff sim prints."""
+    heading = f"v2i {CORNER}: "
+    lines = [line for line in text.splitlines() if line.startswith(heading)]
+    if len(lines) != 1:
+        raise ValueError(f"signoff sim printed {len(lines)} figure lines for v2i at {CORNER}, not 1")
+    figures = {}
+    for item in lines[0][len(heading):].split(", "):
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise ValueError(f"unparsed figure {item!r}")
+        figures[name] = float(value)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def figures():
+    command = ["signoff", "sim", "signoff/v2i.toml", "v2i", "--corner", CORNER, "--schematic", "--samples", "0"]
+    print(" ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-3000:])
+    assert result.returncode == 0, f"signoff sim exited {result.returncode}: {result.stderr[-2000:]}"
+    return bench_figures(result.stdout)
+
+
+def test_current_against_the_hand_value(figures):
+    hand = hand_current() * 1e6
+    measured = figures["current_ua"]
+    print(f"mirrored ramp current at {CORNER}: bench {measured:.3f} uA, hand {hand:.3f} uA")
+    assert abs(measured / hand - 1) <= TOLERANCE
+
+
+def test_half_and_double_the_hand_value_miss():
+    hand = hand_current() * 1e6
+    assert abs(hand / 2 / hand - 1) > TOLERANCE and abs(2 * hand / hand - 1) > TOLERANCE
+
+
+def test_figure_line_refuses_garble():
+    with pytest.raises(ValueError, match="not 1"):
+        bench_figures("v2i ss_hot: current_ua=1\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        bench_figures(f"v2i {CORNER}: current_ua\n")

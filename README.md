@@ -18,12 +18,17 @@ project's root.
 
 `make` makes a Python venv in `build/venv` that sees the system's `klayout`,
 `numpy` and `jinja2`, installs the project and `pytest` into it, builds every
-GDS and SPICE view into `build/gds` and `build/spice`, and writes the bench
-decks from their templates into `build/benches`. `make test` runs the
-pytest suite, then the ring check `make ring-check` on the built GDS, then
-`signoff run` on each configuration, and prints each verdict and the
-pending list `signoff/pending`. `.ci/run` does the same from
-a clean build.
+GDS and SPICE view into `build/gds` and `build/spice`, with the schematic
+views of the blocks held on their schematics, and writes the bench decks
+from their templates into `build/benches`. `make test` runs the pytest
+suite, then the ring check `make ring-check` on the built GDS, then checks
+that the sizing script's generated files are up to date, then `signoff run`
+on each configuration, and prints each verdict and the pending list
+`signoff/pending`. `.ci/run` does the same from a clean build.
+
+`make sizing` runs the interpolator's sizing script and writes its
+generated files into `designs/interpolator/`. Its tables are in the
+design description "Ramp phase interpolator", section Sizing.
 
 ## Tools the project needs
 
@@ -47,6 +52,7 @@ imports was served under its own name.
 | configuration | what it signs off | run by |
 |---|---|---|
 | `signoff/library.toml` | every library cell and matched array, with the leaf benches, the `mirror` bench, the reference string's `string` and `tap_settling` benches, the MIM bank's `mim` bench and coupling check, and the faults `ring_deleted`, `ladder_short_lvs`, `ladder_short_taps` and `mim_spacing` | `make test` |
+| `signoff/v2i.toml` | the interpolator's V2I and the library's dynamic flip-flop, held on their schematics, with the `v2i` and `dynamic_flip_flop` benches; named `interpolator-v2i` as a variant of the interpolator | `make test` |
 | `signoff/interpolator.toml` | the interpolator, with `codes`, `ramp` and `mismatch` | `make test` |
 | `signoff/interpolator_mc.toml` | the interpolator's 40-run Monte Carlo | `make mc40` |
 
