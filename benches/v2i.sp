@@ -30,10 +30,10 @@ VRAMP RAMP 0 {vdd * tap_vctrl}
 tran 20p 2u
 let source_current = i(VSOURCE)
 let own_supply = -i(VDD) - i(VSOURCE)
-meas tran current_ua avg source_current from=1936n to=2000n
-meas tran supply_ua avg own_supply from=1936n to=2000n
-let current_ua = current_ua * 1e6
-let supply_ua = supply_ua * 1e6
+meas tran source_mean avg source_current from=1936n to=2000n > /dev/null
+meas tran supply_mean avg own_supply from=1936n to=2000n > /dev/null
+let current_ua = source_mean * 1e6
+let supply_ua = supply_mean * 1e6
 echo "current_ua = $&current_ua"
 echo "supply_ua = $&supply_ua"
 write v2i.raw source_current

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from wadtile import build, library
+from wadtile import build, library, schematics
 
 
 @pytest.fixture(scope="module")
@@ -22,10 +22,20 @@ def subckt_header(text):
 
 def test_one_view_each(views):
     names = sorted(cell.name for cell in library.CELLS)
-    assert len(set(names)) == len(names)
+    held = sorted(schematics.OWN_CELLS + tuple(schematics.BLOCKS))
+    assert len(set(names + held)) == len(names) + len(held)
     assert sorted(path.stem for path in (views / "gds").iterdir() if path.suffix == ".gds") == names
-    assert sorted(path.stem for path in (views / "spice").iterdir() if path.suffix == ".spice") == names
-    assert len(list((views / "gds").iterdir())) == len(list((views / "spice").iterdir())) == len(names)
+    assert sorted(path.stem for path in (views / "spice").iterdir() if path.suffix == ".spice") == sorted(names + held)
+    assert len(list((views / "gds").iterdir())) == len(names)
+    assert len(list((views / "spice").iterdir())) == len(names) + len(held)
+
+
+def test_block_view_holds_its_library_cells(views):
+    text = (views / "spice" / "v2i.spice").read_text()
+    subckts = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+    print(f"v2i view defines {', '.join(subckts)}")
+    assert {"v2i", "pfet_mirror_1to16", "mim_bank"} <= set(subckts)
+    assert "dynamic_flip_flop" not in subckts
 
 
 @pytest.mark.parametrize("cell", library.CELLS, ids=lambda cell: cell.name)

@@ -7,17 +7,14 @@ from pathlib import Path
 
 import pytest
 
-os.environ.setdefault("OMP_NUM_THREADS", "1")
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import sizing
+from analysis import generated, netlists, plan, v2i
+from analysis.tables import Table
+
+from wadtile import models
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "interpolator"
-sys.path.insert(0, str(DESIGN))
-
-import sizing  # noqa: E402
-from analysis import generated, netlists, plan, v2i  # noqa: E402
-from analysis.tables import Table  # noqa: E402
-from wadtile import models  # noqa: E402
 
 CORNERS = models.read_corners(ROOT / "signoff" / "interpolator.limits.toml")
 INPUTS = tomllib.loads((DESIGN / "sizing.toml").read_text())

@@ -8,27 +8,17 @@ section runs on stand-in results of the sections before it.
 
 import copy
 import math
-import os
-import sys
 import tomllib
 from pathlib import Path
 
-# Hold numpy's BLAS to one thread when this file is the first to import it.
-# The dac section's many small eigen solutions run ten to twenty times slower
-# with a thread for each core on a loaded machine.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-os.environ.setdefault("OMP_NUM_THREADS", "1")
+import numpy as np
+import pytest
+from analysis import budget, dac
 
-import numpy as np  # noqa: E402
-import pytest  # noqa: E402
+from wadtile import library, models
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "interpolator"
-if str(DESIGN) not in sys.path:
-    sys.path.insert(0, str(DESIGN))
-
-from analysis import budget, dac  # noqa: E402
-from wadtile import library, models  # noqa: E402
 
 SIZING = DESIGN / "sizing.toml"
 LIMITS = ROOT / "signoff" / "interpolator.limits.toml"

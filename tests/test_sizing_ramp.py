@@ -9,25 +9,17 @@ unequal values in both orders, and limits with a case just past them.
 
 import copy
 import math
-import os
-import sys
 import tomllib
 from pathlib import Path
 
-# Hold numpy's BLAS to one thread when this file is the first to import it
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-os.environ.setdefault("OMP_NUM_THREADS", "1")
+import numpy as np
+import pytest
+from analysis import comparator, ramp, servo
 
-import numpy as np  # noqa: E402
-import pytest  # noqa: E402
+from wadtile import models
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "interpolator"
-if str(DESIGN) not in sys.path:
-    sys.path.insert(0, str(DESIGN))
-
-from analysis import comparator, ramp, servo  # noqa: E402
-from wadtile import models  # noqa: E402
 
 SIZING = DESIGN / "sizing.toml"
 LIMITS = ROOT / "signoff" / "interpolator.limits.toml"
