@@ -2028,14 +2028,14 @@ with 50 ps edges. The deck runs 40 ns and prints the figures below.
 The deck prints the delays only when ``toggles`` is 1. Sign-off holds the
 three figures in ``signoff/v2i.toml``.
 
-You run the deck alone through a wrapper that follows its title line with
-``.param vdd=1.8``, ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" PROCESS``,
+You can run the deck alone through a wrapper that follows its title line
+with ``.param vdd=1.8``, ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" PROCESS``,
 ``.temp TEMP`` and ``.include`` of the cell, and then runs ``ngspice -b`` on
 one thread. ``tests/test_dynamic_flip_flop.py`` writes such a wrapper with
 its ``wrapper`` function. The resistor and capacitor corners change nothing
 here, because the cell and the bench hold no resistor or capacitor device.
-The figures below are from that wrapper at each corner of
-``signoff/interpolator.limits.toml``.
+``signoff run signoff/v2i.toml`` on issue 16 printed the figures below on
+the schematic at each corner, the same as the wrapper.
 
 .. list-table::
    :header-rows: 1

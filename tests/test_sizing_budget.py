@@ -1,15 +1,13 @@
-"""Sizing sections dac and budget
+"""Sizing sections dac and budget"""
 
-The dac section runs once on the kit's models at the six corners, with two
-of its tree candidates and a plan section made here from the library's
-string, and one figure is checked against the kit by hand. The budget
-section runs on stand-in results of the sections before it.
-"""
+# The dac section runs once on the kit's models at the six corners, with two
+# of its tree candidates and a plan section made here from the library's
+# string, and one figure is checked against the kit by hand. The budget
+# section runs on stand-in results of the sections before it.
+
 
 import copy
 import math
-import tomllib
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -17,27 +15,8 @@ from analysis import budget, dac
 
 from wadtile import library, models
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs" / "interpolator"
 
-SIZING = DESIGN / "sizing.toml"
-LIMITS = ROOT / "signoff" / "interpolator.limits.toml"
 UNIT = ("sky130_fd_pr__res_high_po", 5.73, 0.51)
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return models.read_corners(LIMITS)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return models.Kit()
-
-
-@pytest.fixture(scope="module")
-def inputs():
-    return tomllib.loads(SIZING.read_text())
 
 
 def plan_results(kit, corners):

@@ -1,47 +1,24 @@
-"""Sizing sections ramp, servo and comparator
+"""Sizing sections ramp, servo and comparator"""
 
-The three sections run once on the kit's models at the six corners, with
-their tables of sizing.toml and a plan section made here from the library's
-string and MIM bank. One figure of each is checked against a hand value
-worked out here another way; the worst-corner picks are checked with
-unequal values in both orders, and limits with a case just past them.
-"""
+# The three sections run once on the kit's models at the six corners, with
+# their tables of sizing.toml and a plan section made here from the library's
+# string and MIM bank. One figure of each is checked against a hand value
+# worked out here another way; the worst-corner picks are checked with
+# unequal values in both orders, and limits with a case just past them.
+
 
 import copy
 import math
-import tomllib
-from pathlib import Path
 
 import numpy as np
 import pytest
 from analysis import comparator, ramp, servo
 
-from wadtile import models
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs" / "interpolator"
-
-SIZING = DESIGN / "sizing.toml"
-LIMITS = ROOT / "signoff" / "interpolator.limits.toml"
 # The library's MIM unit and the eight units of C (wadtile/library.py, BANK)
 MIM_UNIT_UM = 5.4
 RAMP_UNITS = 8
 SLOPE = 0.2e9
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return models.read_corners(LIMITS)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return models.Kit()
-
-
-@pytest.fixture(scope="module")
-def inputs():
-    return tomllib.loads(SIZING.read_text())
 
 
 def plan_results(kit, corners):

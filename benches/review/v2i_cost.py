@@ -1,15 +1,15 @@
-"""Run cost of the V2I, as a schematic and with extracted composites
+"""Run cost of the V2I, as a schematic and with extracted composites"""
 
-Study script for the plan's section Run time. It simulates the V2I from
-power-up at tt and 27 C, once on its schematic and once with the 1:16 mirror
-and the MIM bank replaced by the RC netlists that signoff extracts. A run of
-1 ns gives the start-up, reading the models and the operating point, and a
-run of 400 ns the cost of each further simulated ns. Each run is one ngspice
-process with one thread, and the four run at once.
+# Study script for the plan's section Run time. It simulates the V2I from
+# power-up at tt and 27 C, once on its schematic and once with the 1:16 mirror
+# and the MIM bank replaced by the RC netlists that signoff extracts. A run of
+# 1 ns gives the start-up, reading the models and the operating point, and a
+# run of 400 ns the cost of each further simulated ns. Each run is one ngspice
+# process with one thread, and the four run at once.
+#
+# Run from the project's root after make views:
+#     build/venv/bin/python benches/review/v2i_cost.py
 
-Run from the project's root after make views:
-    build/venv/bin/python benches/review/v2i_cost.py
-"""
 
 import os
 import re

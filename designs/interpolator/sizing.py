@@ -1,14 +1,14 @@
-"""Sizing script of the ramp phase interpolator
+"""Sizing script of the ramp phase interpolator"""
 
-A hand analysis of "Wadtile architecture", section Interpolator, and of
-findings R1 to R43 of its design review. It reads the design's choices from
-sizing.toml, the six corners from the locked limits and the kit's model
-parameters where a figure needs them, prints each result as a table, and
-writes the operating point that the benches load with .ic, the V2I currents
-that the v2i bench compares with, and the tables of the design description.
+# A hand analysis of "Wadtile architecture", section Interpolator, and of
+# findings R1 to R43 of its design review. It reads the design's choices from
+# sizing.toml, the six corners from the locked limits and the kit's model
+# parameters where a figure needs them, prints each result as a table, and
+# writes the operating point that the benches load with .ic, the V2I currents
+# that the v2i bench compares with, and the tables of the design description.
+#
+# Run it from the project's root with ``make sizing``.
 
-Run it from the project's root with ``make sizing``.
-"""
 
 import argparse
 import sys

@@ -1,16 +1,16 @@
-"""Device, run-time, power and area budgets
+"""Device, run-time, power and area budgets"""
 
-Counts the extracted devices of each block of the interpolator against the
-900 of "Wadtile architecture", section Run time (R25, R26, R37, R42), takes
-the plan's levers in its order and plans the run-time table again from the
-count after each. Then the power and area tables against 1.5 mW and
-30,000 um2, from the sections where they size a block and from the plan
-where no section does yet.
+# Counts the extracted devices of each block of the interpolator against the
+# 900 of "Wadtile architecture", section Run time (R25, R26, R37, R42), takes
+# the plan's levers in its order and plans the run-time table again from the
+# count after each. Then the power and area tables against 1.5 mW and
+# 30,000 um2, from the sections where they size a block and from the plan
+# where no section does yet.
+#
+# An extracted MOS device is one finger, dummies included. Resistor and MIM
+# devices are counted apart, because the plan's cost per device was measured
+# on MOS devices in the ring of 101 inverters.
 
-An extracted MOS device is one finger, dummies included. Resistor and MIM
-devices are counted apart, because the plan's cost per device was measured
-on MOS devices in the ring of 101 inverters.
-"""
 
 from analysis.tables import Table
 

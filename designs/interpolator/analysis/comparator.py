@@ -1,23 +1,23 @@
-"""Comparator B's room and trim limits
+"""Comparator B's room and trim limits"""
 
-Hand analysis of the room that comparator B has to fire, at the comparator
-inputs, from "Wadtile architecture", section Signal path, steps 5, 6 and 8,
-and findings R13, R21 and R28 of its design review.
+# Hand analysis of the room that comparator B has to fire, at the comparator
+# inputs, from "Wadtile architecture", section Signal path, steps 5, 6 and 8,
+# and findings R13, R21 and R28 of its design review.
+#
+# B fires when the falling ramp crosses V(32 - k). At steady code 31 its tap
+# V(1) lies 53.1 mV above the lowest point of the triangle, and at a step back
+# the freeze stops RAMP at VCTRL 250 ps after the old code's tap V(32), so B
+# has only 50 mV there. At steady code 0 its tap V(32) lies 50 mV below the
+# highest point, which the ramp must pass for B to see its input on the other
+# side before the crossing. The duty servo trims B's threshold, and its
+# limits keep each of the three rooms, less the comparator's offset, above
+# the overdrive that the comparator needs.
+#
+# Each room is taken at the comparator inputs: the follower's gain scales the
+# triangle, the turn steps widen it, and the follower's lag rounds each turn
+# by s tau ln 2, where tau is its steady lag. At the step back the follower's
+# output still lags the frozen RAMP by s tau when the freeze begins.
 
-B fires when the falling ramp crosses V(32 - k). At steady code 31 its tap
-V(1) lies 53.1 mV above the lowest point of the triangle, and at a step back
-the freeze stops RAMP at VCTRL 250 ps after the old code's tap V(32), so B
-has only 50 mV there. At steady code 0 its tap V(32) lies 50 mV below the
-highest point, which the ramp must pass for B to see its input on the other
-side before the crossing. The duty servo trims B's threshold, and its
-limits keep each of the three rooms, less the comparator's offset, above
-the overdrive that the comparator needs.
-
-Each room is taken at the comparator inputs: the follower's gain scales the
-triangle, the turn steps widen it, and the follower's lag rounds each turn
-by s tau ln 2, where tau is its steady lag. At the step back the follower's
-output still lags the frozen RAMP by s tau when the freeze begins.
-"""
 
 import math
 

@@ -1,19 +1,19 @@
-"""DAC trees and code latency
+"""DAC trees and code latency"""
 
-Hand analysis of the DAC trees of "Wadtile architecture", section Ramp-rate
-tracking, with findings R27, R39, R43 and R44 of its design review. Each
-comparator has two trees of five switch levels and a 2:1 select into its one
-DAC-level follower. Comparator A's trees take the taps V0 to V31, code k on
-V(k), and B's take V32 down to V1, code k on V(32 - k).
+# Hand analysis of the DAC trees of "Wadtile architecture", section Ramp-rate
+# tracking, with findings R27, R39, R43 and R44 of its design review. Each
+# comparator has two trees of five switch levels and a 2:1 select into its one
+# DAC-level follower. Comparator A's trees take the taps V0 to V31, code k on
+# V(k), and B's take V32 down to V1, code k on V(32 - k).
+#
+# A code change is followed as a linear RC network solved by its modes: the
+# reference string unit by unit near the DAC taps, every node of the switching
+# tree with its junction, overlap and channel capacitance from the kit, the
+# switches' on-resistance at their tap level with body effect, and the charge
+# that the switches move when they toggle. The idle tree settles first, then
+# the select shares the follower gate's charge with it while the comparator is
+# in reset, and the residue at the first crossing decides the latency.
 
-A code change is followed as a linear RC network solved by its modes: the
-reference string unit by unit near the DAC taps, every node of the switching
-tree with its junction, overlap and channel capacitance from the kit, the
-switches' on-resistance at their tap level with body effect, and the charge
-that the switches move when they toggle. The idle tree settles first, then
-the select shares the follower gate's charge with it while the comparator is
-in reset, and the residue at the first crossing decides the latency.
-"""
 
 import math
 

@@ -1,34 +1,34 @@
-"""Ramp core: headroom, follower lag and turn steps
+"""Ramp core: headroom, follower lag and turn steps"""
 
-Hand analysis of the ramp core of "Wadtile architecture", sections Signal
-path and Replica bias, DC servo and dump node, with findings R15, R35, R36,
-R38, R40 and R41 of its design review.
+# Hand analysis of the ramp core of "Wadtile architecture", sections Signal
+# path and Replica bias, DC servo and dump node, with findings R15, R35, R36,
+# R38, R40 and R41 of its design review.
+#
+# Steering. Each side of RAMP steers its sixteen mirror units with nfet pass
+# switches, gates at VDD or VSS, which stay in triode over the whole triangle
+# at every corner, so the steered node joins RAMP's capacitance on its half of
+# the period and never part of it. Each RAMP switch has a dummy of half its
+# width on RAMP, driven the other way, which takes back the overlap charge and
+# half the channel charge. The source's node has a third switch to a park
+# capacitor. During a freeze the source charges the park capacitor from the
+# dump level, so that when it rejoins RAMP its node stands as far above the
+# frozen RAMP as it stands above the trough at a steady turn (R40). The park
+# capacitor and C are both MIM, so the match holds at every corner.
+#
+# Followers. A follower lags a ramp by its time constant C/gm, and after the
+# trough turn it takes time to build that lag up (R38). The turn is followed
+# as a first-order response, lag(t) = tau (1 - 2 exp(-t/tau)) for a slope that
+# reverses at t = 0, with tau taken at the output level of each crossing, so
+# that the junctions on the output, which change with the level, count too.
+# Local feedback, as in a super source follower, lowers the steady lag by its
+# loop gain but not the turn: the two poles of its closed loop sum to about
+# gm/C, so one of them is no faster than gm/(2 C). This model reads the
+# review's 80 uA follower far low, so each candidate also carries the change
+# that the follower study measured, and the larger counts.
+#
+# Each device's headroom is its need, measured by the review at its worst
+# corner, scaled to the other corners by the square law's overdrive.
 
-Steering. Each side of RAMP steers its sixteen mirror units with nfet pass
-switches, gates at VDD or VSS, which stay in triode over the whole triangle
-at every corner, so the steered node joins RAMP's capacitance on its half of
-the period and never part of it. Each RAMP switch has a dummy of half its
-width on RAMP, driven the other way, which takes back the overlap charge and
-half the channel charge. The source's node has a third switch to a park
-capacitor. During a freeze the source charges the park capacitor from the
-dump level, so that when it rejoins RAMP its node stands as far above the
-frozen RAMP as it stands above the trough at a steady turn (R40). The park
-capacitor and C are both MIM, so the match holds at every corner.
-
-Followers. A follower lags a ramp by its time constant C/gm, and after the
-trough turn it takes time to build that lag up (R38). The turn is followed
-as a first-order response, lag(t) = tau (1 - 2 exp(-t/tau)) for a slope that
-reverses at t = 0, with tau taken at the output level of each crossing, so
-that the junctions on the output, which change with the level, count too.
-Local feedback, as in a super source follower, lowers the steady lag by its
-loop gain but not the turn: the two poles of its closed loop sum to about
-gm/C, so one of them is no faster than gm/(2 C). This model reads the
-review's 80 uA follower far low, so each candidate also carries the change
-that the follower study measured, and the larger counts.
-
-Each device's headroom is its need, measured by the review at its worst
-corner, scaled to the other corners by the square law's overdrive.
-"""
 
 import dataclasses
 import math

@@ -1,32 +1,32 @@
-"""DC servo, dump hold and bench settling
+"""DC servo, dump hold and bench settling"""
 
-Hand analysis of the DC servo and the dump node of "Wadtile architecture",
-section Replica bias, DC servo and dump node, and of the settling time of
-the benches that start from .ic (section Run time), with findings R1, R10,
-R14, R20 and R22 of its design review.
+# Hand analysis of the DC servo and the dump node of "Wadtile architecture",
+# section Replica bias, DC servo and dump node, and of the settling time of
+# the benches that start from .ic (section Run time), with findings R1, R10,
+# R14, R20 and R22 of its design review.
+#
+# The DC servo. RAMP reaches the averaging RC through its resistor, and the
+# error amplifier, a transconductor into a resistor and the integrating
+# capacitor in series, drives the gate of a trim unit, a sixteenth of the
+# sink beside its sixteen units. RAMP itself integrates any imbalance of the
+# source and sink, so the loop holds two integrators, the amplifier's and
+# RAMP's, with the resistor's zero below the crossover and the averaging pole
+# above it. The loop is followed as three states, the centre of the triangle,
+# the averaged centre and the integrator, each against its steady value, and
+# solved through its modes.
+#
+# Each bench starts at the operating point of the design corner. At any other
+# corner the trough and the trim that the steps and the mirror need differ
+# from it, and a bench may add an offset or an imbalance of its own. A
+# bench's settling is the later of the servo's, RAMP's centre within 0.3 mV,
+# and the V2I's, its current within 0.1 % from the spread of the ramp current
+# between corners over the V2I's slowest loop time constant.
+#
+# The dump node holds VCTRL on a MIM capacitor with a small amplifier for its
+# DC level (R14). The source and the sink take turns on it for one half
+# period each, so its ripple peaks at a quarter period of ramp current on the
+# capacitor either side of its mean.
 
-The DC servo. RAMP reaches the averaging RC through its resistor, and the
-error amplifier, a transconductor into a resistor and the integrating
-capacitor in series, drives the gate of a trim unit, a sixteenth of the
-sink beside its sixteen units. RAMP itself integrates any imbalance of the
-source and sink, so the loop holds two integrators, the amplifier's and
-RAMP's, with the resistor's zero below the crossover and the averaging pole
-above it. The loop is followed as three states, the centre of the triangle,
-the averaged centre and the integrator, each against its steady value, and
-solved through its modes.
-
-Each bench starts at the operating point of the design corner. At any other
-corner the trough and the trim that the steps and the mirror need differ
-from it, and a bench may add an offset or an imbalance of its own. A
-bench's settling is the later of the servo's, RAMP's centre within 0.3 mV,
-and the V2I's, its current within 0.1 % from the spread of the ramp current
-between corners over the V2I's slowest loop time constant.
-
-The dump node holds VCTRL on a MIM capacitor with a small amplifier for its
-DC level (R14). The source and the sink take turns on it for one half
-period each, so its ripple peaks at a quarter period of ramp current on the
-capacitor either side of its mean.
-"""
 
 import math
 
