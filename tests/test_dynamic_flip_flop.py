@@ -47,17 +47,20 @@ echo "stack_ohm = $&resistance"
 .end
 """
 
-GATES = """* gate charge of the bench's three inverters on QB
-Vdd vdd 0 {vdd}
-Vqb drive 0 pulse(0 {vdd} 0.1n 50p 50p 1n 2n)
-Vsense drive qb 0
-Xfeedback_n qd qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+# Load the bench puts on QB, the feedback inverter and two more
+QB_LOAD = """Xfeedback_n qd qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xfeedback_p qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Xload1_n load1 qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xload1_p load1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Xload2_n load2 qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xload2_p load2 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-.control
+"""
+
+GATES = """* gate charge of the bench's three inverters on QB
+Vdd vdd 0 {vdd}
+Vqb drive 0 pulse(0 {vdd} 0.1n 50p 50p 1n 2n)
+Vsense drive qb 0
+{load}.control
 tran 1p 1n
 meas tran charge integ i(Vsense) from=0 to=1n > /dev/null
 let capacitance = charge / {vdd}
@@ -71,13 +74,7 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)
 Vd d 0 {level}
 Xdut d clk qb vdd 0 dynamic_flip_flop
-Xfeedback_n qd qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xfeedback_p qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xload1_n load1 qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xload1_p load1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xload2_n load2 qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xload2_p load2 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-.control
+{load}.control
 tran 1p 12n 0 5p
 meas tran held_min min v(qb) from=9.1n to=10n > /dev/null
 meas tran held_max max v(qb) from=9.1n to=10n > /dev/null
@@ -278,7 +275,7 @@ def test_garbled_figure_fails():
 @pytest.mark.parametrize("level", [0.0, VDD])
 def test_held_output_stays_within_ten_percent_of_its_rail(tmp_path, level):
     held = "high" if level == 0.0 else "low"
-    text = wrapper(HOLD.format(level=level, held=held, vdd=VDD), CELL, "ff", 125)
+    text = wrapper(HOLD.format(level=level, held=held, vdd=VDD, load=QB_LOAD), CELL, "ff", 125)
     figures = simulate(tmp_path, f"hold_qb_{held}", text)
     lowest, highest = figures["held_min_v"], figures["held_max_v"]
     print(f"QB held {held} while CLK is low: {lowest:.4f} to {highest:.4f} V")
@@ -296,7 +293,7 @@ def test_held_output_stays_within_ten_percent_of_its_rail(tmp_path, level):
 def test_fall_delay_against_an_rc_estimate(tmp_path, corners):
     text = wrapper(STACK.format(vdd=VDD, half=VDD / 2), CELL, "tt", 27)
     resistance = simulate(tmp_path, "stack", text)["stack_ohm"]
-    text = wrapper(GATES.format(vdd=VDD), CELL, "tt", 27)
+    text = wrapper(GATES.format(vdd=VDD, load=QB_LOAD), CELL, "tt", 27)
     load = simulate(tmp_path, "gates", text)["load_f"]
     hand_ps = 0.69 * resistance * load * 1e12
     measured = corners[("tt", 27)]["clock_to_q_fall_ps"]

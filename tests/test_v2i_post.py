@@ -1,9 +1,8 @@
-"""V2I bench post script
+"""V2I bench post script"""
 
-Runs benches/v2i_post.py on raw files written here in ngspice's binary
-format, with the expected currents of tests/cases/v2i_currents.csv. No
-simulation runs.
-"""
+# Runs benches/v2i_post.py on raw files written here in ngspice's binary
+# format, with the expected currents of tests/cases/v2i_currents.csv. No
+# simulation runs.
 
 import importlib.util
 import math

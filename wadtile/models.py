@@ -1,11 +1,10 @@
-"""Kit model parameters for hand analysis.
+"""Kit model parameters for hand analysis"""
 
-Reads the sky130 kit's continuous model files for one corner, the way the
-sections of their sky130.lib.spice combine them, and gives the figures that
-a hand analysis takes: the MIM capacitance, the res_high_po resistance and
-the parameters of one MOS model bin. Values come from the files, never typed
-in, through a small evaluator of the kit's ngspice expressions.
-"""
+# Reads the sky130 kit's continuous model files for one corner, the way the
+# sections of their sky130.lib.spice combine them, and gives the figures that
+# a hand analysis takes: the MIM capacitance, the res_high_po resistance and
+# the parameters of one MOS model bin. Values come from the files, never typed
+# in, through a small evaluator of the kit's ngspice expressions.
 
 import math
 import operator
