@@ -3,9 +3,9 @@ V2I bench: the mirrored ramp current from power-up
 * The V2I powers up with VDD, clocked by the 500 MHz phase, with VBIAS at
 * string tap 256 of 576. The ramp source's drain and C's top plate sit at
 * VCTRL, tap 239 of 576, where RAMP is centred. The deck prints the mean of
-* the current into the ramp source's drain and of the V2I's own supply
-* current over the last 64 ns, and writes the current to v2i.raw, from which
-* benches/v2i_post.py prints the bench's other figures.
+* the V2I's own supply current over the last 64 ns and writes the current
+* into the ramp source's drain to v2i.raw, from which benches/v2i_post.py
+* prints the bench's other figures.
 *
 * The sources are stimulus: VDD, the phase, VBIAS as its fraction of VDD,
 * and the level that stands in for RAMP.
@@ -30,11 +30,8 @@ VRAMP RAMP 0 {vdd * tap_vctrl}
 tran 20p 2u
 let source_current = i(VSOURCE)
 let own_supply = -i(VDD) - i(VSOURCE)
-meas tran source_mean avg source_current from=1936n to=2000n > /dev/null
 meas tran supply_mean avg own_supply from=1936n to=2000n > /dev/null
-let current_ua = source_mean * 1e6
 let supply_ua = supply_mean * 1e6
-echo "current_ua = $&current_ua"
 echo "supply_ua = $&supply_ua"
 write v2i.raw source_current
 .endc

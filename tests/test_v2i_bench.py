@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from test_hand_calculation import parse_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_hot"
 # A factor of 2 in M, f, VBIAS or CBIAS, or a missing group of slices, moves
@@ -20,21 +22,6 @@ def hand_current():
     return 16 * vbias * (500e6 / 32) * 8 * slice_capacitance
 
 
-def bench_figures(text):
-    """The figures of the line 'v2i tt_hot: name=value, ...' that signoff sim prints."""
-    heading = f"v2i {CORNER}: "
-    lines = [line for line in text.splitlines() if line.startswith(heading)]
-    if len(lines) != 1:
-        raise ValueError(f"signoff sim printed {len(lines)} figure lines for v2i at {CORNER}, not 1")
-    figures = {}
-    for item in lines[0][len(heading):].split(", "):
-        name, equals, value = item.partition("=")
-        if not equals:
-            raise ValueError(f"unparsed figure {item!r}")
-        figures[name] = float(value)
-    return figures
-
-
 @pytest.fixture(scope="module")
 def figures():
     # signoff sim exits 1 when a row is missed on the schematic, as the
@@ -43,7 +30,7 @@ def figures():
     print(" ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-3000:], result.stderr[-2000:])
-    return bench_figures(result.stdout)
+    return parse_figures(result.stdout, "v2i", CORNER)
 
 
 def test_current_against_the_hand_value(figures):
@@ -56,10 +43,3 @@ def test_current_against_the_hand_value(figures):
 def test_half_and_double_the_hand_value_miss():
     hand = hand_current() * 1e6
     assert abs(hand / 2 / hand - 1) > TOLERANCE and abs(2 * hand / hand - 1) > TOLERANCE
-
-
-def test_figure_line_refuses_garble():
-    with pytest.raises(ValueError, match="not 1"):
-        bench_figures("v2i ss_hot: current_ua=1\n")
-    with pytest.raises(ValueError, match="unparsed"):
-        bench_figures(f"v2i {CORNER}: current_ua\n")

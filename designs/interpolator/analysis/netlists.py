@@ -4,6 +4,8 @@ import fnmatch
 import re
 from pathlib import Path
 
+from wadtile.checks.netlists import joined_lines
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8")
 PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim|res_)")
 
@@ -13,18 +15,7 @@ def statements(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no netlist at {path}")
-    joined = []
-    for line in path.read_text().splitlines():
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not joined:
-                raise ValueError(f"{path} starts with a continuation line")
-            joined[-1] += " " + text[1:]
-        else:
-            joined.append(text)
-    return joined
+    return [line for _, line in joined_lines(path.read_text(), str(path))]
 
 
 def subcircuits(paths):
