@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/library.toml signoff/v2i.toml signoff/interpolator.toml
 SIZING := designs/interpolator/sizing.py
-GENERATED := operating_point.spice v2i_currents.csv sizing_tables.rst
+GENERATED := v2i_currents.csv sizing_tables.rst
 
 .PHONY: all views test pytest ring-check sizing sizing-check signoff mc40 clean
 
@@ -31,11 +31,16 @@ sizing: $(VENV)/installed
 
 # Run the sizing script into build/sizing and compare with the committed files
 sizing-check: $(VENV)/installed
+	rm -rf build/sizing
 	mkdir -p build/sizing
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) $(SIZING) --output build/sizing
-	@for file in $(GENERATED); do \
+	@for file in $(GENERATED) $$(cd build/sizing && ls operating_points/*.spice); do \
 		cmp -s build/sizing/$$file designs/interpolator/$$file \
 			|| { echo "designs/interpolator/$$file differs from what make sizing writes"; exit 1; }; \
+	done
+	@for file in $$(cd designs/interpolator && ls operating_points/*.spice); do \
+		[ -f build/sizing/$$file ] \
+			|| { echo "designs/interpolator/$$file is not written by make sizing"; exit 1; }; \
 	done
 	@echo "generated sizing files match"
 

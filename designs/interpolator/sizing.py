@@ -21,7 +21,7 @@ for folder in (HERE, ROOT):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from analysis import budget, comparator, dac, generated, plan, ramp, servo, v2i  # noqa: E402
+from analysis import budget, comparator, dac, devices, generated, plan, ramp, servo, v2i  # noqa: E402
 from wadtile import models  # noqa: E402
 
 # Each section reads its own table of sizing.toml and the results of the
@@ -64,7 +64,7 @@ def run(inputs_path=INPUTS, limits_path=LIMITS, kit_root=None, printer=print):
         printer(f"== {section.TITLE}")
         try:
             section_tables = section.analyse(inputs[section.NAME], kit, corners, results)
-        except (KeyError, TypeError, ValueError, models.ModelError) as error:
+        except (KeyError, TypeError, ValueError, models.ModelError, devices.DeviceError) as error:
             raise SizingError(f"section {section.NAME}: {type(error).__name__}: {error}") from None
         for table in section_tables:
             table.section = section.TITLE

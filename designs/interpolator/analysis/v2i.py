@@ -1,10 +1,10 @@
-"""Switched-capacitor V2I: slice charge, current, loop and ripple"""
+"""Switched-capacitor V2I: slice charge, current, loop, ripple and counter"""
 
 import math
 
 import numpy as np
 
-from analysis import netlists
+from analysis import devices, netlists
 from analysis.tables import Table
 
 NAME = "v2i"
@@ -12,7 +12,6 @@ TITLE = "Switched-capacitor V2I"
 THERMAL_VOLTAGE_PER_K = 8.617e-5
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 
 def channel_charge(kit, corner, switch, level):
@@ -22,19 +21,17 @@ def channel_charge(kit, corner, switch, level):
     return model.cox_f_per_um2 * model.width(switch["w"]) * 1e6 * switch["l"] * overdrive
 
 
-def charge_per_slice(inputs, kit, corner, vopen, drawn, wired):
+def charge_per_slice(inputs, kit, corner, vbias, drawn, wired):
     """Charge that one slice draws from VFB in a period, its capacitances and its added charge.
 
-    The loop holds at vopen the level that the tracking copy of a plate
-    reaches after its charge switch opens, so the plate ends each charge
-    phase at that level, and the charge switch's own channel charge is
-    already in it. Only the plate and the plate sides of the charge and empty
-    switches are charged and emptied: each side adds its overlap, and where
-    the netlist is extracted its junction. Two switches leave electrons that
-    the plate takes to VSS and that VFB must make up: the empty switch, which
-    opens with the plate at 0 V, and the select switch on VFB's side, which
-    opens at vopen and leaves half of its channel on the node that later
-    shares with the plate.
+    The loop holds the plate, after its charge switch has opened, at the level
+    that a reference plate behind the same switch holds from VBIAS. The
+    charge switch leaves the same electrons on both, so the plate's level is
+    that electron charge below VBIAS and the charge drawn from VFB is the
+    plate's capacitance times VBIAS. Each switch with a side on the plate adds
+    its overlap, and where the netlist is extracted its junction. The empty
+    switch opens with the plate at 0 V and leaves half its channel's
+    electrons there, which VFB makes up in the next charge.
     """
     switches = inputs["switches"]
     parts = {"MIM unit": drawn}
@@ -47,29 +44,42 @@ def charge_per_slice(inputs, kit, corner, vopen, drawn, wired):
         if wired:
             area = switch["w"] * inputs["diffusion_um"]
             perimeter = 2 * inputs["diffusion_um"] + switch["w"]
-            levels = np.linspace(0.0, vopen, 17)
+            levels = np.linspace(0.0, vbias, 17)
             charge = np.trapezoid([model.junction_capacitance(area, perimeter, level) for level in levels], levels)
-            junction += charge / vopen
+            junction += charge / vbias
     parts["switch overlaps"] = overlap
     parts["switch junctions"] = junction
     parts["wiring"] = inputs["slice_wiring_f"] if wired else 0.0
     capacitance = sum(parts.values())
-
-    # electrons that opening switches leave for the plate to take to VSS
-    added = 0.0
-    for name in inputs["opening_at_zero"]:
-        added += 0.5 * channel_charge(kit, corner, switches[name], 0.0)
-    for name in inputs["opening_at_level"]:
-        added += 0.5 * channel_charge(kit, corner, switches[name], vopen)
-    return capacitance * vopen + added, parts, added
+    added = sum(0.5 * channel_charge(kit, corner, switches[name], 0.0) for name in inputs["opening_at_zero"])
+    return capacitance * vbias + added, parts, added, capacitance
 
 
-def unit_operating_point(kit, corner, unit, current):
-    """Source-gate voltage and transconductance of one 1:16 unit at current, square law."""
-    model = kit.mos(PFET, unit["w"], unit["l"], corner)
-    beta = model.beta(unit["w"], unit["l"], corner.temp)
-    overdrive = math.sqrt(2 * current / beta)
-    return model.threshold(corner.temp) + overdrive, 2 * current / overdrive, model
+def slice_f_of(inputs, kit, corner, plan):
+    """The schematic capacitance of one slice's plate at a corner."""
+    drawn = plan["unit_f"][corner.name]
+    return charge_per_slice(inputs, kit, corner, plan["vbias_v"], drawn, False)[3]
+
+
+def loop_modes(loop):
+    """Eigenvalues of the loop's step from one 8 ns window to the next, and the slowest mode's time constant.
+
+    The state is the branch current, VFB's level at the end of a charge and
+    SAMPLE. The amplifier moves the current by gain times SAMPLE's error in a
+    window; VFB keeps the share memory / (memory + slice) of its last level
+    when the next empty slice joins it; SAMPLE keeps the share sample /
+    (sample + slice) when the next plate is passed to it.
+    """
+    gain, memory, step, hold = loop["gain"], loop["memory"], loop["step"], loop["hold"]
+    matrix = np.zeros((3, 3))
+    matrix[0] = [1.0, 0.0, -gain]
+    matrix[1] = [step, memory, -step * gain]
+    matrix[2] = (1 - hold) * matrix[1] + np.array([0.0, 0.0, hold])
+    values = np.linalg.eigvals(matrix)
+    largest = float(max(abs(values)))
+    if largest >= 1:
+        return values, math.inf
+    return values, -loop["window_s"] / math.log(largest)
 
 
 def analyse(inputs, kit, corners, results):
@@ -84,16 +94,17 @@ def analyse(inputs, kit, corners, results):
     found = netlists.subcircuits(inputs["netlists"])
     inputs = dict(inputs, switches={role: netlists.size(inputs["switch_cell"], instance, found)
                                     for role, instance in inputs["switches"].items()})
-    devices = netlists.parts(inputs["subcircuit"], found, inputs["parts"])
+    counted = netlists.parts(inputs["subcircuit"], found, inputs["parts"])
     count = Table("MOS devices of the V2I schematic, from its netlist", ["part", "devices"], ["{}", "{}"])
-    for part, number in devices.items():
+    for part, number in counted.items():
         count.add(part, number)
-    count.add("total", sum(devices.values()))
+    count.add("total", sum(counted.values()))
     tables.append(count)
 
     # slice charge and the currents that follow
     expected = {}
-    charge = Table(f"Charge of one CBIAS slice per period at VFB = VBIAS = {vbias:.4f} V, extracted case "
+    slice_f = {}
+    charge = Table(f"Charge of one CBIAS slice per period with its plate held at VBIAS = {vbias:.4f} V, extracted case "
                    "with the bank's wiring", ["corner", "MIM unit (fF)", "overlaps (fF)", "junctions (fF)",
                                               "wiring (fF)", "added (fC)", "over the MIM unit (%)"],
                    ["{}", "{:.3f}", "{:.3f}", "{:.3f}", "{:.2f}", "{:+.3f}", "{:+.2f}"])
@@ -103,8 +114,9 @@ def analyse(inputs, kit, corners, results):
                      ["{}", "{:.3f}", "{:.3f}", "{:.3f}", "{:.4f}", "{:.4f}"])
     for corner in corners:
         drawn = plan["unit_f"][corner.name] * plan["slices"] / slices
-        schematic, _, _ = charge_per_slice(inputs, kit, corner, vbias, drawn, False)
-        extracted, parts, added = charge_per_slice(inputs, kit, corner, vbias, drawn, True)
+        schematic, _, _, schematic_f = charge_per_slice(inputs, kit, corner, vbias, drawn, False)
+        extracted, parts, added, _ = charge_per_slice(inputs, kit, corner, vbias, drawn, True)
+        slice_f[corner.name] = schematic_f
         drawn_current = m * frequency * slices * drawn * vbias
         row = {
             "drawn_ua": drawn_current * 1e6,
@@ -118,87 +130,110 @@ def analyse(inputs, kit, corners, results):
                      row["schematic_ua"] / row["drawn_ua"], row["extracted_ua"] / row["drawn_ua"])
     tables += [charge, currents]
 
-    # loop: the amplifier integrates into the mirror's gate
+    # operating point: the unit's gate at the expected branch current, by the kit's model
     unit = inputs["unit"]
     amplifier = inputs["amplifier"]
-    loop = Table("V2I loop, small signal: the amplifier integrates into the 1:16 mirror's gate, and the held VFB "
-                 "closes the loop", ["corner", "gate (V)", "unit gm (uS)", "gate C (pF)", "tail (uA)",
-                                     "amplifier gm (uS)", "R of slices (kohm)", "VFB pole (ns)", "crossover (Mrad/s)",
-                                     "phase margin (deg)", "slew to gate (ns)", "settling to 0.1 % (ns)"],
-                 ["{}", "{:.3f}", "{:.1f}", "{:.2f}", "{:.2f}", "{:.1f}", "{:.1f}", "{:.1f}", "{:.1f}", "{:.0f}",
-                  "{:.0f}", "{:.0f}"])
-    settling = {}
-    time_constant = {}
     operating = {}
-    gate_v = {}
+    gate_v, unit_gm = {}, {}
     for corner in corners:
         branch = expected[corner.name]["schematic_ua"] * 1e-6 / m
-        source_gate, unit_gm, model = unit_operating_point(kit, corner, unit, branch)
-        gate = corner.vdd - source_gate
-        gate_v[corner.name] = gate
-        gate_capacitance = (unit["units"] * model.gate_capacitance(unit["w"], unit["l"])
-                            + model.gate_capacitance(amplifier["tail_w"], unit["l"]))
-        tail = branch * amplifier["tail_w"] / unit["w"]
+        source_gate, gm = devices.source_gate(corner, PFET, unit["w"], unit["l"], 1, branch, inputs["vfb_mean_v"])
+        gate_v[corner.name] = corner.vdd - source_gate
+        unit_gm[corner.name] = gm
+        # VFB and slice 0 at the bench's start, 1 ns into window 0's charge
+        joined = inputs["vfb_capacitance_f"] + slice_f_of(inputs, kit, corner, plan)
+        vfb = vbias - branch * inputs["charge_left_s"] / joined
+        operating[corner.name] = {"gate": gate_v[corner.name], "hold": vbias, "vfb": vfb}
+
+    # loop: the amplifier integrates into the mirror's gate, window by window
+    window = inputs["window_s"]
+    memory_f = inputs["vfb_capacitance_f"]
+    sample_f = inputs["sample_capacitance_f"]
+    loop_table = Table("V2I loop, small signal, from one 8 ns window to the next: the amplifier integrates into the "
+                       "1:16 mirror's gate, VFB and SAMPLE share charge with each new plate",
+                       ["corner", "gate (V)", "unit gm (uS)", "gate C (pF)", "tail (uA)", "amplifier gm (uS)",
+                        "gain per window", "VFB keeps", "SAMPLE keeps", "slowest mode (ns)"],
+                       ["{}", "{:.4f}", "{:.1f}", "{:.2f}", "{:.2f}", "{:.1f}", "{:.3f}", "{:.2f}", "{:.2f}",
+                        "{:.0f}"])
+    time_constant, settling, modes = {}, {}, {}
+    for corner in corners:
+        branch = expected[corner.name]["schematic_ua"] * 1e-6 / m
+        model = kit.mos(PFET, unit["w"], unit["l"], corner)
+        gate_capacitance = unit["units"] * model.gate_capacitance(unit["w"], unit["l"])
+        tail = branch * amplifier["tail_fraction"]
         thermal = THERMAL_VOLTAGE_PER_K * (corner.temp + 273.15)
         amplifier_gm = tail / 2 / (amplifier["slope_factor"] * thermal)
-        resistance = vbias / branch
-        reservoir = kit.mos(NFET, inputs["reservoir"]["w"], inputs["reservoir"]["l"], corner)
-        pole = resistance * (reservoir.gate_capacitance(inputs["reservoir"]["w"], inputs["reservoir"]["l"])
-                             + inputs["vfb_parasitic_f"])
-        crossover = amplifier_gm * unit_gm * resistance / gate_capacitance
-        margin = 90 - math.degrees(math.atan(crossover * pole)) - math.degrees(crossover * inputs["hold_delay_s"])
-        slew = gate_capacitance * (corner.vdd - gate) / inputs["kick_current_a"]
-        settle = slew + math.log(1000) / crossover
-        settling[corner.name] = settle + inputs["power_up_s"]
-        time_constant[corner.name] = 1 / crossover
-        operating[corner.name] = {"gate": gate, "sample": vbias, "tracked": vbias, "vfb": vbias}
-        loop.add(corner.name, gate, unit_gm * 1e6, gate_capacitance * 1e12, tail * 1e6, amplifier_gm * 1e6,
-                 resistance / 1e3, pole * 1e9, crossover / 1e6, margin, slew * 1e9, settling[corner.name] * 1e9)
-    tables.append(loop)
+        plate = slice_f[corner.name]
+        loop = {
+            "gain": amplifier_gm * window / gate_capacitance * unit_gm[corner.name] * window / (memory_f + plate),
+            "memory": memory_f / (memory_f + plate),
+            "step": 1.0,
+            "hold": sample_f / (sample_f + plate),
+            "window_s": window,
+        }
+        values, tau = loop_modes(loop)
+        modes[corner.name] = values
+        time_constant[corner.name] = tau
+        settling[corner.name] = tau * math.log(inputs["start_error"] / inputs["settle_band"])
+        loop_table.add(corner.name, gate_v[corner.name], unit_gm[corner.name] * 1e6, gate_capacitance * 1e12,
+                       tail * 1e6, amplifier_gm * 1e6, loop["gain"], loop["memory"], loop["hold"], tau * 1e9)
+    tables.append(loop_table)
 
-    # ripple: the held VFB steps once in each 8 ns when the hold passes it on
-    ripple = Table("125 MHz ripple of the ramp current from the step of the held VFB, as a fraction of the "
+    # ripple: the amplifier sees a step each window when the next plate is passed
+    ripple = Table("125 MHz ripple of the ramp current from a step of SAMPLE in each window, as a fraction of the "
                    "current", ["corner", "step (mV)", "gate ripple (uV)", "ramp current ripple (%)"],
                    ["{}", "{:.2f}", "{:.2f}", "{:.4f}"])
     ripple_fraction = {}
     omega = 2 * math.pi * frequency * slices
     for corner in corners:
         branch = expected[corner.name]["schematic_ua"] * 1e-6 / m
-        source_gate, unit_gm, model = unit_operating_point(kit, corner, unit, branch)
+        model = kit.mos(PFET, unit["w"], unit["l"], corner)
         gate_capacitance = unit["units"] * model.gate_capacitance(unit["w"], unit["l"])
-        tail = branch * amplifier["tail_w"] / unit["w"]
         thermal = THERMAL_VOLTAGE_PER_K * (corner.temp + 273.15)
-        amplifier_gm = tail / 2 / (amplifier["slope_factor"] * thermal)
-        step = inputs["hold_step_v"]
-        fundamental = 2 / math.pi * step * math.sin(math.pi * inputs["pass_fraction"])
-        gate_ripple = amplifier_gm * fundamental / (omega * gate_capacitance)
-        fraction = unit_gm * gate_ripple / branch
+        amplifier_gm = branch * amplifier["tail_fraction"] / 2 / (amplifier["slope_factor"] * thermal)
+        step = inputs["sample_step_v"]
+        gate_ripple = amplifier_gm * 2 / math.pi * step / (omega * gate_capacitance)
+        fraction = unit_gm[corner.name] * gate_ripple / branch
         ripple_fraction[corner.name] = fraction
         ripple.add(corner.name, step * 1e3, gate_ripple * 1e6, 100 * fraction)
     tables.append(ripple)
 
-    # supply current and area
+    # counter: each net group switched at its rate
+    counter = Table("Supply current of the divide-by-32, its decoder and clock buffer, C x VDD x f of each net group",
+                    ["net group", "switched capacitance (fF)", "rate (MHz)", "current (uA)"],
+                    ["{}", "{:.0f}", "{:.1f}", "{:.2f}"])
+    vdd = plan["vdd"]
+    logic = 0.0
+    for group in inputs["counter_nets"]:
+        current = group["capacitance_f"] * vdd * group["rate_hz"]
+        logic += current
+        counter.add(group["group"], group["capacitance_f"] * 1e15, group["rate_hz"] / 1e6, current * 1e6)
+    counter.add("total", sum(group["capacitance_f"] for group in inputs["counter_nets"]) * 1e15, "", logic * 1e6)
+    tables.append(counter)
+
+    # supply current apart from the counter and the ramp current
     worst = max(corners, key=lambda corner: expected[corner.name]["schematic_ua"])
     branch = expected[worst.name]["schematic_ua"] * 1e-6 / m
-    tail = branch * amplifier["tail_w"] / unit["w"]
-    logic = inputs["switched_capacitance_f"] * worst.vdd * inputs["clock_hz"]
+    bias = branch * sum(amplifier["bias_fractions"].values())
     power = Table(f"V2I supply current at {worst.name}, the corner of the largest current, ramp current apart",
                   ["part", "current (uA)"], ["{}", "{:.2f}"])
     power.add("V2I branch", branch * 1e6)
-    power.add("amplifier tail", tail * 1e6)
-    power.add("counter, decoder and switch drivers, C x VDD x f", logic * 1e6)
-    power.add("total", (branch + tail + logic) * 1e6)
+    for part, fraction in amplifier["bias_fractions"].items():
+        power.add(f"amplifier {part}", branch * fraction * 1e6)
+    power.add("counter, decoder and clock buffer, on their own supply", logic * 1e6)
+    power.add("total", (branch + bias + logic) * 1e6)
     tables.append(power)
     area = sum(inputs["area_um2"].values())
 
     results[NAME] = {
-        "devices": devices,
+        "devices": counted,
         "expected": expected,
-        "supply_current_a": branch + tail,
+        "supply_current_a": branch + bias,
         "counter_supply_current_a": logic,
         "area_um2": area,
         "settling_s": settling,
         "loop_time_constant_s": time_constant,
+        "loop_modes": modes,
         "ripple_fraction": ripple_fraction,
         "gate_v": gate_v,
         "ic": operating,
