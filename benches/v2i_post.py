@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-# signoff runs this after each run of benches/v2i.sp, from the project's root,
-# with SIGNOFF_DIR holding v2i.raw, SIGNOFF_CORNER and SIGNOFF_NETLIST set:
+# benches/v2i_run.py runs this after each run of benches/v2i.sp or
+# benches/v2i_power_up.sp, from the project's root, with SIGNOFF_DIR holding
+# v2i.raw, SIGNOFF_CORNER and SIGNOFF_NETLIST set:
 #
 #     python3 benches/v2i_post.py [TABLE]
 #
@@ -24,7 +25,9 @@ COLUMNS = ["corner", "drawn_ua", "schematic_ua", "extracted_ua"]
 RAW = "v2i.raw"
 
 # ngspice writes a vector of type current as i(NAME), so both spellings are the deck's
-VECTORS = ("source_current", "i(source_current)")
+CURRENT_VECTORS = ("source_current", "counter_current", "own_current")
+SLICES = 8
+VOLTAGE_VECTORS = ("v(vbias)",) + tuple(f"v(xdut.cb{index})" for index in range(SLICES))
 
 WINDOW_S = 64e-9
 TONE_HZ = 125e6
@@ -100,14 +103,21 @@ def read_raw(path):
     return {name: values[:, index].copy() for index, name in enumerate(names)}
 
 
-def source_trace(raw, path):
-    """Time and source current of a raw file's vectors, checked for a run from t = 0 of at least 128 ns."""
-    current = next((raw[name] for name in VECTORS if name in raw), None)
-    if "time" not in raw or current is None:
-        raise Refused(f"{path} has no vectors time and source_current (it holds {', '.join(raw)})")
+def traces(raw, path):
+    """Time and every vector the figures need, checked for a run from t = 0 of at least 128 ns."""
+    if "time" not in raw:
+        raise Refused(f"{path} has no vector time (it holds {', '.join(raw)})")
+    found = {}
+    for name in CURRENT_VECTORS:
+        found[name] = next((raw[key] for key in (name, f"i({name})") if key in raw), None)
+    for name in VOLTAGE_VECTORS:
+        found[name] = raw.get(name)
+    missing = [name for name, values in found.items() if values is None]
+    if missing:
+        raise Refused(f"{path} lacks the vectors {', '.join(missing)} (it holds {', '.join(raw)})")
     time = raw["time"]
-    if len(time) < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise Refused(f"{path}: time or source_current holds fewer than 2 points or a value that is not finite")
+    if len(time) < 2 or not all(np.all(np.isfinite(values)) for values in [time, *found.values()]):
+        raise Refused(f"{path}: its vectors hold fewer than 2 points or a value that is not finite")
     if np.any(np.diff(time) < 0):
         raise Refused(f"{path}: time goes backwards")
     if time[0] != 0:
@@ -115,7 +125,7 @@ def source_trace(raw, path):
     if time[-1] < SHORTEST_S * (1 - 1e-9):
         raise Refused(f"{path}: the run ends at {time[-1] * 1e9:g} ns, shorter than the {SHORTEST_S * 1e9:g} ns"
                       f" that two {WINDOW_S * 1e9:g} ns windows need")
-    return time, current
+    return time, found
 
 
 def primitive(time, values, instants):
@@ -202,8 +212,15 @@ def capacitor_lines(path):
     return count
 
 
-def figures(time, current, corner, table, extracted):
+def plate_levels(time, plates, start, stop):
+    """Each plate's highest level in [start, stop], where its charge switch opens, in slice order."""
+    inside = (time >= start) & (time <= stop)
+    return [float(np.max(values[inside])) for values in plates]
+
+
+def figures(time, vectors, corner, table, extracted):
     """({figure: value}, [comment lines]) of one run at a corner, from the expected currents' table."""
+    current = vectors["source_current"]
     end = time[-1]
     start = end - WINDOW_S
     mean = window_mean(time, current, start, end)
@@ -217,6 +234,8 @@ def figures(time, current, corner, table, extracted):
     settled = abs(change) <= DRIFT_LIMIT
     settling = settling_time(time, current, mean) if settled else end
     current_ua = mean * 1e6
+    vbias = window_mean(time, vectors["v(vbias)"], start, end)
+    levels = plate_levels(time, [vectors[f"v(xdut.cb{index})"] for index in range(SLICES)], start, end)
 
     values = {
         "current_ua": current_ua,
@@ -224,15 +243,20 @@ def figures(time, current, corner, table, extracted):
         "settling_us": settling * 1e6,
         "current_error_pct": 100 * (current_ua / row[column] - 1),
         "current_ratio": current_ua / row["drawn_ua"],
+        "vfb_error_mv": 1e3 * (float(np.mean(levels)) - vbias),
+        "counter_supply_ua": 1e6 * window_mean(time, vectors["counter_current"], start, end),
+        "supply_ua": 1e6 * window_mean(time, vectors["own_current"], start, end),
     }
     notes = [
         f"corner {corner}, {len(time)} points from 0 to {end * 1e6:g} us",
-        f"mean and {TONE_HZ / 1e6:g} MHz tone over the last {WINDOW_S * 1e9:g} ns, {start * 1e6:g} to {end * 1e6:g} us,"
+        f"means and {TONE_HZ / 1e6:g} MHz tone over the last {WINDOW_S * 1e9:g} ns, {start * 1e6:g} to {end * 1e6:g} us,"
         f" by trapezoids on the raw points",
         f"settling from {SLICE_S * 1e9:g} ns averages from t = 0 against +-{SETTLED_BAND * 100:g} % of the mean",
         f"last {WINDOW_S * 1e9:g} ns window differs from the one before it by {change * 100:.3g} %,"
         f" the limit is {DRIFT_LIMIT * 100:g} %",
         f"expected current {row[column]:g} uA from column {column}, drawn current {row['drawn_ua']:g} uA",
+        "plate levels at the end of their charge, mV above VBIAS: "
+        + " ".join(f"{(level - vbias) * 1e3:+.3f}" for level in levels),
     ]
     if not settled:
         notes.append(f"not settled: settling_us is the run's end, {end * 1e6:g} us")
@@ -248,11 +272,11 @@ def report(environ, table_path):
     netlist = environ["SIGNOFF_NETLIST"]
 
     # read the inputs
-    time, current = source_trace(read_raw(raw_path), raw_path)
+    time, vectors = traces(read_raw(raw_path), raw_path)
     table = read_currents(table_path)
     capacitors = capacitor_lines(netlist)
 
-    values, notes = figures(time, current, environ["SIGNOFF_CORNER"], table, capacitors > 0)
+    values, notes = figures(time, vectors, environ["SIGNOFF_CORNER"], table, capacitors > 0)
     kind = f"extracted, {capacitors} capacitor lines" if capacitors else "schematic, no capacitor line"
     notes[:0] = [f"raw file {raw_path}", f"netlist {netlist} ({kind})", f"table {table_path}"]
     return [f"# {note}" for note in notes] + [f"{name} = {value:.6g}" for name, value in values.items()]

@@ -4,8 +4,10 @@ import csv
 import importlib.util
 import itertools
 import os
+import re
 import shutil
 import subprocess
+import time
 from collections import namedtuple
 from pathlib import Path
 
@@ -25,20 +27,33 @@ POST = ROOT / "benches" / "v2i_post.py"
 
 VDD = 1.8
 LEVEL = VDD / 2
+TAP_V = 0.8
+TAP_OHMS = 14.2e3
+HELD_V = VDD * 239 / 576
 SLICES = 8
+EMPTY_AFTER = 4
 STATE_NS = 2.0
+WINDOW_NS = 4 * STATE_NS
 PERIOD_STATES = 32
 PERIOD_NS = PERIOD_STATES * STATE_NS
-SELECT_STATES = 4
 STOP_NS = 300.0
+# ngspice takes no step longer than this. At 50 ps the run takes a third of
+# the time it takes at 10 ps, and no edge moves by more than 25 ps.
+STEP = "50p"
 SPAN_NS = 2 * PERIOD_NS
-# The plan gives only the 1 ns gap, so this test sets the limits below.
+# The plan gives only the 1 ns pass phase between one window's charge and the
+# next, so this test sets the limits below.
 SELECT_LONGEST_NS = 8.5
 SELECT_OVERLAP_NS = 0.3
 GRID_TOLERANCE_NS = 0.25
+PASS_NS = 1.0
+PASS_TOLERANCE_NS = 0.2
+PASS_CHARGE_OVERLAP_NS = 0.0
 
+PHASE = "v(phase)"
+PASS = "v(xdut.pass)"
 CHARGE = "v(xdut.charge)"
-EMPTY = "v(xdut.empty)"
+CHARGES = tuple(f"v(xdut.charge{index})" for index in range(SLICES))
 SELECTS = tuple(f"v(xdut.select{index})" for index in range(SLICES))
 
 
@@ -56,6 +71,7 @@ read_raw = v2i_post.read_raw
 Window = namedtuple("Window", "kind slice start end")
 VERBS = {"charge": "charges", "empty": "empties"}
 Phase = namedtuple("Phase", "charge_state empty_state")
+Measured = namedtuple("Measured", "spanned reaching selects passes charge_phases origin")
 
 
 # Table
@@ -101,39 +117,44 @@ def intervals_above(times, values, level):
     return spans
 
 
-def intersection(first, second):
-    """Spans in which both of two sorted span lists are high."""
-    spans = []
-    for (a0, a1), (b0, b1) in itertools.product(first, second):
-        if max(a0, b0) < min(a1, b1):
-            spans.append((max(a0, b0), min(a1, b1)))
-    return sorted(spans)
-
-
 def vector(vectors, name):
     if name not in vectors:
         raise AssertionError(f"the raw file has no {name}")
     return vectors[name]
 
 
-def derive_selects(vectors, level=LEVEL):
-    """Every span in which a SELECT is high, as (slice, start ns, end ns)."""
-    times = vector(vectors, "time") * 1e9
-    return sorted(((index, start, end) for index, name in enumerate(SELECTS)
-                   for start, end in intervals_above(times, vector(vectors, name), level)), key=lambda span: span[1])
+def spans_of(vectors, name):
+    """Spans in ns in which the named vector lies above VDD/2."""
+    return intervals_above(vector(vectors, "time") * 1e9, vector(vectors, name), LEVEL)
 
 
-def derive_windows(vectors, level=LEVEL):
-    """Charge and empty windows of every slice in order of start, where CHARGE or EMPTY and its SELECT are high."""
-    times = vector(vectors, "time") * 1e9
-    phases = {kind: intervals_above(times, vector(vectors, name), level)
-              for kind, name in (("charge", CHARGE), ("empty", EMPTY))}
+def derive_selects(vectors):
+    """The spans of every SELECT, by its index."""
+    return {index: spans_of(vectors, name) for index, name in enumerate(SELECTS)}
+
+
+def derive_windows(vectors):
+    """Every slice's charge windows, where CHARGE<i> is high, and empty windows, where SELECT<i + 4> is, by start."""
     windows = []
-    for index, name in enumerate(SELECTS):
-        selected = intervals_above(times, vector(vectors, name), level)
-        for kind, spans in phases.items():
-            windows += [Window(kind, index, start, end) for start, end in intersection(spans, selected)]
+    for index in range(SLICES):
+        empty = SELECTS[(index + EMPTY_AFTER) % SLICES]
+        windows += [Window("charge", index, start, end) for start, end in spans_of(vectors, CHARGES[index])]
+        windows += [Window("empty", index, start, end) for start, end in spans_of(vectors, empty)]
     return sorted(windows, key=lambda window: window.start)
+
+
+def state_origin(vectors, anchor):
+    """The rising edge of PHASE in ns that starts the 2 ns state holding anchor."""
+    rises = [start for start, _ in spans_of(vectors, PHASE) if start <= anchor]
+    if not rises:
+        raise AssertionError(f"PHASE does not rise before {anchor:.3f} ns")
+    return rises[-1]
+
+
+def state_of(start, origin):
+    """The state counted from origin in which start lies, and how far into it."""
+    since = (start - origin) % PERIOD_NS
+    return int(since // STATE_NS), since % STATE_NS
 
 
 def in_span(windows, start, stop):
@@ -142,19 +163,29 @@ def in_span(windows, start, stop):
 
 
 def gaps(windows):
-    """Every pair of windows as (gap, earlier, later), the gap negative where they overlap."""
+    """Every pair of windows of one slice as (gap, earlier, later), the gap negative where they overlap."""
     ordered = sorted(windows, key=lambda window: window.start)
-    return [(later.start - earlier.end, earlier, later) for earlier, later in itertools.combinations(ordered, 2)]
+    return [(later.start - earlier.end, earlier, later) for earlier, later in itertools.combinations(ordered, 2)
+            if earlier.slice == later.slice]
 
 
 def worst_gap(windows):
     return min(gaps(windows), key=lambda pair: pair[0])
 
 
+def overlaps(first, second):
+    """Every pair of a span of first and a span of second as (overlap, span, span), negative by the gap where apart."""
+    return [(min(a[1], b[1]) - max(a[0], b[0]), a, b) for a, b in itertools.product(first, second)]
+
+
+def worst_overlap(first, second):
+    return max(overlaps(first, second), key=lambda pair: pair[0])
+
+
 # Checks, each a list of failures
 
 def check_gaps(windows, least):
-    return [f"{earlier.kind} {earlier.slice} to {later.kind} {later.slice} at {later.start:.3f} ns: gap {gap:.3f} ns"
+    return [f"slice {later.slice} {earlier.kind} to {later.kind} at {later.start:.3f} ns: gap {gap:.3f} ns"
             for gap, earlier, later in gaps(windows) if gap < least]
 
 
@@ -177,38 +208,38 @@ def check_slice_order(windows):
         step = later.start - earlier.start
         if later.slice != (earlier.slice + 1) % SLICES:
             failures.append(f"slice {later.slice} charges after slice {earlier.slice}")
-        if abs(step - SELECT_STATES * STATE_NS) > GRID_TOLERANCE_NS:
+        if abs(step - WINDOW_NS) > GRID_TOLERANCE_NS:
             failures.append(f"slice {later.slice} charges {step:.3f} ns after slice {earlier.slice}")
     return failures
 
 
-def state_of(window, anchor):
-    """The window's state counted from anchor, and how far its start lies off the state grid."""
-    steps = round((window.start - anchor) / STATE_NS)
-    return steps % PERIOD_STATES, window.start - anchor - steps * STATE_NS
-
-
-def check_states(windows, phases):
-    anchors = [window.start for window in windows if (window.kind, window.slice) == ("charge", 0)]
-    if not anchors:
-        return ["slice 0 never charges"]
+def check_states(windows, phases, origin):
+    """Failures of windows that start outside their table state, give or take the tolerance."""
     failures = []
     for window in windows:
-        state, offset = state_of(window, anchors[0])
         planned = getattr(phases[window.slice], f"{window.kind}_state")
-        if state != planned:
-            failures.append(f"slice {window.slice} {VERBS[window.kind]} in state {state}, not {planned}")
-        if abs(offset) > GRID_TOLERANCE_NS:
-            failures.append(f"slice {window.slice} {window.kind} starts {offset:.3f} ns off the state grid")
+        offset = (window.start - origin - planned * STATE_NS + PERIOD_NS / 2) % PERIOD_NS - PERIOD_NS / 2
+        if not -GRID_TOLERANCE_NS <= offset <= STATE_NS + GRID_TOLERANCE_NS:
+            state, into = state_of(window.start, origin)
+            failures.append(f"slice {window.slice} {VERBS[window.kind]} from {window.start:.3f} ns, "
+                            f"{into:.3f} ns into state {state}, not in state {planned}")
     return failures
 
 
 def check_selects(selects):
     failures = [f"SELECT{index} high for {end - start:.3f} ns from {start:.3f} ns"
-                for index, start, end in selects if end - start > SELECT_LONGEST_NS]
-    for (first, a0, a1), (second, b0, b1) in itertools.combinations(selects, 2):
-        if first != second and min(a1, b1) - max(a0, b0) > SELECT_OVERLAP_NS:
-            failures.append(f"SELECT{first} and SELECT{second} both high for {min(a1, b1) - max(a0, b0):.3f} ns")
+                for index, spans in selects.items() for start, end in spans if end - start > SELECT_LONGEST_NS]
+    for (first, spans), (second, others) in itertools.combinations(selects.items(), 2):
+        failures += [f"SELECT{first} and SELECT{second} both high for {overlap:.3f} ns from {max(a[0], b[0]):.3f} ns"
+                     for overlap, a, b in overlaps(spans, others) if overlap > SELECT_OVERLAP_NS]
+    return failures
+
+
+def check_pass(passes, charge_phases):
+    failures = [f"PASS high for {end - start:.3f} ns from {start:.3f} ns"
+                for start, end in passes if abs(end - start - PASS_NS) > PASS_TOLERANCE_NS]
+    failures += [f"PASS and CHARGE both high for {overlap:.3f} ns from {max(a[0], b[0]):.3f} ns"
+                 for overlap, a, b in overlaps(passes, charge_phases) if overlap > PASS_CHARGE_OVERLAP_NS]
     return failures
 
 
@@ -216,7 +247,7 @@ def check_selects(selects):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    """The raw vectors of one 300 ns run of the V2I at tt and 27 C."""
+    """The raw vectors of one 300 ns run of the V2I from power-up at tt and 27 C."""
     for path in SUBCIRCUITS + (V2I,):
         assert path.is_file(), f"no {path.relative_to(ROOT)}; run {BUILD}"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
@@ -227,24 +258,26 @@ def simulated(tmp_path_factory):
     # write the deck
     folder = tmp_path_factory.mktemp("v2i_timing")
     includes = "\n".join(f".include {path}" for path in SUBCIRCUITS + (V2I,))
-    saves = " ".join((CHARGE, EMPTY) + SELECTS + ("v(phase)",))
+    saves = " ".join((PHASE, PASS, CHARGE) + CHARGES + SELECTS)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "v2i_timing.sp").write_text(f"""* V2I counter and decoder phases from power-up
 .lib "{kit}" tt
 .temp 27
 {includes}
 
-XDUT VDD 0 PHASE VBIAS SOURCE RAMP v2i
+* VDD_COUNTER on VDD, and VBIAS behind the string tap's resistance
+XDUT VDD 0 VDD PHASE VBIAS SOURCE RAMP v2i
 
 VDD VDD 0 PWL(0 0 20n {VDD})
-VPHASE PHASE 0 PULSE(0 {VDD} 1n 50p 50p 950p 2n)
-VBIAS VBIAS 0 0.8
-VSOURCE SOURCE 0 0.747
-VRAMP RAMP 0 0.747
+VPHASE PHASE 0 PULSE(0 {VDD} 1n 100p 100p 900p 2n)
+VTAP TAP 0 {TAP_V}
+RTAP TAP VBIAS {TAP_OHMS:g}
+VSOURCE SOURCE 0 {HELD_V:.6f}
+VRAMP RAMP 0 {HELD_V:.6f}
 
 .control
 save {saves}
-tran 10p {STOP_NS:g}n
+tran {STEP} {STOP_NS:g}n
 write v2i_timing.raw
 .endc
 .end
@@ -252,8 +285,10 @@ write v2i_timing.raw
 
     # run ngspice
     print(f"\nngspice -b {folder / 'v2i_timing.sp'}")
+    began = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "v2i_timing.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
+    print(f"ngspice took {time.monotonic() - began:.1f} s")
     assert result.returncode == 0, f"ngspice exited {result.returncode}: {result.stderr[-2000:]}"
     vectors = read_raw(folder / "v2i_timing.raw")
     end = vectors["time"][-1] * 1e9
@@ -263,90 +298,144 @@ write v2i_timing.raw
 
 @pytest.fixture(scope="module")
 def measured(simulated):
-    """Windows and selects of the last two periods, with the windows before them that reach into the span."""
+    """Windows, selects, PASS and CHARGE of the last two periods, and the start of state 0 in them.
+
+    The Johnson counter corrects itself within its first cycles, so only the
+    last two periods are judged. Windows that start before them are kept
+    where they reach into the span, for the gaps.
+    """
     start = STOP_NS - SPAN_NS
     windows = derive_windows(simulated)
     spanned = in_span(windows, start, STOP_NS)
     reaching = [window for window in windows if window.end > start]
-    selects = [span for span in derive_selects(simulated) if span[2] > start]
+    selects = {index: [span for span in spans if span[1] > start]
+               for index, spans in derive_selects(simulated).items()}
+    passes = [span for span in spans_of(simulated, PASS) if start <= span[0] and span[1] < STOP_NS]
+    charge_phases = [span for span in spans_of(simulated, CHARGE) if span[1] > start]
+    anchors = [rise for rise, _ in selects[0] if rise >= start]
+    assert anchors, f"SELECT0 does not rise after {start:g} ns"
+    origin = state_origin(simulated, anchors[0])
     phases, _ = read_table(TABLE)
 
     # print the windows
-    anchor = next((window.start for window in spanned if (window.kind, window.slice) == ("charge", 0)), start)
-    print(f"windows starting from {start:g} to {STOP_NS:g} ns, states from slice 0's first charge at {anchor:.3f} ns")
-    print(f"{'kind':<8}{'slice':>6}{'start ns':>11}{'end ns':>10}{'state':>7}{'table':>7}{'gap before ns':>15}")
+    print(f"windows starting from {start:g} to {STOP_NS:g} ns, state 0 from {origin:.3f} ns, "
+          f"where SELECT0 rises at {anchors[0]:.3f} ns")
+    print(f"{'kind':<8}{'slice':>6}{'start ns':>11}{'end ns':>10}{'state':>7}{'into ns':>9}{'table':>7}"
+          f"{'gap before ns':>15}")
     for window in spanned:
-        earlier = [other.end for other in reaching if other.start < window.start]
+        earlier = [other.end for other in reaching if other.slice == window.slice and other.start < window.start]
         gap = f"{window.start - max(earlier):.3f}" if earlier else "-"
+        state, into = state_of(window.start, origin)
         planned = getattr(phases[window.slice], f"{window.kind}_state")
-        print(f"{window.kind:<8}{window.slice:>6}{window.start:>11.3f}{window.end:>10.3f}"
-              f"{state_of(window, anchor)[0]:>7}{planned:>7}{gap:>15}")
-    return spanned, reaching, selects
+        print(f"{window.kind:<8}{window.slice:>6}{window.start:>11.3f}{window.end:>10.3f}{state:>7}{into:>9.3f}"
+              f"{planned:>7}{gap:>15}")
+    return Measured(spanned, reaching, selects, passes, charge_phases, origin)
 
 
 def test_each_slice_charges_and_empties_once_per_period(measured):
-    spanned, _, _ = measured
-    failures = check_once_per_period(spanned, round(SPAN_NS / PERIOD_NS))
-    print(f"{len(spanned)} windows in {SPAN_NS:g} ns", *failures, sep="\n")
+    failures = check_once_per_period(measured.spanned, round(SPAN_NS / PERIOD_NS))
+    print(f"{len(measured.spanned)} windows in {SPAN_NS:g} ns", *failures, sep="\n")
     assert failures == []
 
 
 def test_charges_step_in_slice_order(measured):
-    spanned, _, _ = measured
-    charges = [window.start for window in spanned if window.kind == "charge"]
+    charges = [window.start for window in measured.spanned if window.kind == "charge"]
     steps = np.diff(charges)
     print(f"charge starts {steps.min():.3f} to {steps.max():.3f} ns apart")
-    assert check_slice_order(spanned) == []
+    assert check_slice_order(measured.spanned) == []
 
 
 def test_states_match_the_table(measured):
-    spanned, _, _ = measured
     phases, _ = read_table(TABLE)
-    failures = check_states(spanned, phases)
+    failures = check_states(measured.spanned, phases, measured.origin)
+    for kind in ("charge", "empty"):
+        into = [state_of(window.start, measured.origin)[1] for window in measured.spanned if window.kind == kind]
+        print(f"{kind} windows start {min(into):.3f} to {max(into):.3f} ns into their state")
     print(*failures, sep="\n")
     assert failures == []
 
 
 def test_gaps(measured):
-    _, reaching, _ = measured
     _, least = read_table(TABLE)
-    pairs = gaps(reaching)
-    same = [gap for gap, earlier, later in pairs if earlier.slice == later.slice and earlier.kind != later.kind]
-    other = [gap for gap, earlier, later in pairs if earlier.slice != later.slice]
-    print(f"least gap between a slice's charge and empty {min(same):.3f} ns, between slices {min(other):.3f} ns, "
-          f"limit {least:g} ns")
-    failures = check_gaps(reaching, least)
+    pairs = gaps(measured.reaching)
+    for kinds in (("charge", "empty"), ("empty", "charge")):
+        found = [gap for gap, earlier, later in pairs if (earlier.kind, later.kind) == kinds]
+        print(f"least gap from a slice's {kinds[0]} to its {kinds[1]} {min(found):.3f} ns, limit {least:g} ns")
+    failures = check_gaps(measured.reaching, least)
     print(*failures, sep="\n")
     assert failures == []
 
 
 def test_selects(measured):
-    _, _, selects = measured
-    longest = max(end - start for _, start, end in selects)
-    overlaps = [min(a1, b1) - max(a0, b0) for (first, a0, a1), (second, b0, b1) in itertools.combinations(selects, 2)
-                if first != second]
-    print(f"longest SELECT {longest:.3f} ns (limit {SELECT_LONGEST_NS}), longest two at once {max(overlaps):.3f} ns "
+    selects = measured.selects
+    longest = max(end - start for spans in selects.values() for start, end in spans)
+    overlap = max(worst_overlap(spans, others)[0]
+                  for (_, spans), (_, others) in itertools.combinations(selects.items(), 2))
+    print(f"longest SELECT {longest:.3f} ns (limit {SELECT_LONGEST_NS}), longest two at once {overlap:.3f} ns "
           f"(limit {SELECT_OVERLAP_NS}), negative where none overlap")
-    assert check_selects(selects) == []
+    failures = check_selects(selects)
+    print(*failures, sep="\n")
+    assert failures == []
 
 
-# Checks on made-up waveforms and tables
+def test_pass_and_charge(measured):
+    lengths = [end - start for start, end in measured.passes]
+    overlap = worst_overlap(measured.passes, measured.charge_phases)[0]
+    print(f"{len(lengths)} PASS pulses of {min(lengths):.3f} to {max(lengths):.3f} ns "
+          f"(limit {PASS_NS} +- {PASS_TOLERANCE_NS}), PASS and CHARGE both high at most {overlap:.3f} ns "
+          f"(limit {PASS_CHARGE_OVERLAP_NS}), negative where they never are")
+    failures = check_pass(measured.passes, measured.charge_phases)
+    print(*failures, sep="\n")
+    assert failures == []
 
-def made_up(stop_ns, charge=(), empty=(), selects=None):
-    """Raw vectors with 10 ps edges that cross VDD/2 at the given span ends, all in ns."""
-    named = {CHARGE: charge, EMPTY: empty, **{SELECTS[index]: spans for index, spans in (selects or {}).items()}}
-    named = {name: named.get(name, ()) for name in (CHARGE, EMPTY) + SELECTS}
-    edges = {name: [(0.0, 0.0)] + [point for start, end in spans for point in
+
+# Checks on made-up waveforms, windows and tables
+
+ORIGIN_NS = 100.0
+
+def made_up(stop_ns, spans):
+    """Raw vectors with 10 ps edges that cross VDD/2 at the ends of the given spans in ns, every other vector low."""
+    names = (PHASE, PASS, CHARGE) + CHARGES + SELECTS
+    edges = {name: [(0.0, 0.0)] + [point for start, end in spans.get(name, ()) for point in
                                    ((start - 0.005, 0.0), (start + 0.005, VDD), (end - 0.005, VDD), (end + 0.005, 0.0))]
-             + [(stop_ns, 0.0)] for name, spans in named.items()}
-    times = np.unique([time for points in edges.values() for time, _ in points])
+             + [(stop_ns, 0.0)] for name in names}
+    times = np.unique([moment for points in edges.values() for moment, _ in points])
     vectors = {name: np.interp(times, *zip(*points)) for name, points in edges.items()}
     return {"time": times * 1e-9, **vectors}
 
 
+def planned(periods=1):
+    """The table's windows from ORIGIN_NS, each charge 0.7 ns and each empty 1.7 ns into its state, as in the run."""
+    phases, _ = read_table(TABLE)
+    windows = []
+    for period, (index, phase) in itertools.product(range(periods), phases.items()):
+        charge = ORIGIN_NS + period * PERIOD_NS + phase.charge_state * STATE_NS + 0.7
+        empty = ORIGIN_NS + period * PERIOD_NS + phase.empty_state * STATE_NS + 1.7
+        windows += [Window("charge", index, charge, charge + 6.7), Window("empty", index, empty, empty + 8.0)]
+    return sorted(windows, key=lambda window: window.start)
+
+
+def shifted(windows, kind, index, by, count=1):
+    """The windows with the first count windows of one kind and slice moved later by the given ns."""
+    chosen = [window for window in windows if (window.kind, window.slice) == (kind, index)][:count]
+    moved = [window._replace(start=window.start + by, end=window.end + by) if window in chosen else window
+             for window in windows]
+    return sorted(moved, key=lambda window: window.start)
+
+
+def test_planned_windows_pass():
+    phases, least = read_table(TABLE)
+    windows = planned(periods=2)
+    failures = (check_once_per_period(windows, 2) + check_slice_order(windows)
+                + check_states(windows, phases, ORIGIN_NS) + check_gaps(windows, least))
+    print(f"{len(windows)} planned windows, worst gap {worst_gap(windows)[0]:.3f} ns:", failures)
+    assert failures == []
+
+
 @pytest.mark.parametrize("gap, fails", [(0.99, True), (1.01, False)])
 def test_gap_just_past_the_limit(gap, fails):
-    windows = derive_windows(made_up(30, charge=[(10, 12)], empty=[(12 + gap, 14 + gap)], selects={0: [(9, 20)]}))
+    vectors = made_up(50, {CHARGES[0]: [(10, 17)], SELECTS[4]: [(17 + gap, 25 + gap)]})
+    windows = derive_windows(vectors)
     failures = check_gaps(windows, 1.0)
     print(f"charge to empty {gap} ns:", [window[:2] for window in windows], failures)
     assert [window.kind for window in windows] == ["charge", "empty"]
@@ -354,67 +443,135 @@ def test_gap_just_past_the_limit(gap, fails):
     assert bool(failures) == fails
 
 
-@pytest.mark.parametrize("charge_overlap, empty_overlap", [(0.2, 0.5), (0.5, 0.2)])
-def test_two_overlaps_pick_the_worse(charge_overlap, empty_overlap):
-    vectors = made_up(60, charge=[(9, 11)], empty=[(39, 41)], selects={
-        0: [(0, 10 + charge_overlap)], 1: [(10, 20)], 2: [(30, 40 + empty_overlap)], 3: [(40, 50)]})
+@pytest.mark.parametrize("to_empty, to_charge", [(0.5, 0.8), (0.8, 0.5)])
+def test_two_gaps_pick_the_worse(to_empty, to_charge):
+    empty = (17 + to_empty, 25 + to_empty)
+    vectors = made_up(60, {CHARGES[2]: [(10, 17), (empty[1] + to_charge, 40)], SELECTS[6]: [empty]})
     windows = derive_windows(vectors)
     gap, earlier, later = worst_gap(windows)
-    print(f"charge overlap {charge_overlap} ns, empty overlap {empty_overlap} ns: worst gap {gap:.3f} ns "
-          f"between {earlier.kind} {earlier.slice} and {later.kind} {later.slice}")
-    assert gap == pytest.approx(-max(charge_overlap, empty_overlap), abs=1e-9)
+    print(f"charge to empty {to_empty} ns, empty to charge {to_charge} ns: worst gap {gap:.3f} ns "
+          f"from {earlier.kind} to {later.kind}")
+    assert gap == pytest.approx(min(to_empty, to_charge), abs=1e-9)
     assert len(check_gaps(windows, 1.0)) == 2
 
 
-def test_missing_vector_fails():
-    vectors = made_up(30, charge=[(10, 12)], selects={0: [(9, 20)]})
-    del vectors[SELECTS[5]]
-    with pytest.raises(AssertionError, match=r"no v\(xdut.select5\)"):
-        derive_windows(vectors)
+def test_gaps_between_slices_do_not_count():
+    windows = derive_windows(made_up(30, {CHARGES[0]: [(10, 17)], CHARGES[1]: [(17.5, 24)]}))
+    print("slice 0 and slice 1 charges 0.5 ns apart:", check_gaps(windows, 1.0))
+    assert check_gaps(windows, 1.0) == []
+
+
+@pytest.mark.parametrize("derive, name", [
+    (derive_windows, CHARGES[5]),
+    (derive_windows, SELECTS[1]),
+    (derive_selects, SELECTS[5]),
+    (lambda vectors: spans_of(vectors, PASS), PASS),
+    (lambda vectors: state_origin(vectors, 20.0), PHASE),
+], ids=["charge5", "select1-empty", "select5", "pass", "phase"])
+def test_missing_vector_fails(derive, name):
+    vectors = made_up(30, {CHARGES[0]: [(10, 17)], SELECTS[4]: [(18, 26)], PHASE: [(1, 2), (3, 4)]})
+    del vectors[name]
+    with pytest.raises(AssertionError, match=re.escape(f"no {name}")):
+        derive(vectors)
+
+
+def test_state_origin_is_the_last_phase_rise():
+    vectors = made_up(30, {PHASE: [(1, 2), (3, 4), (5, 6)]})
+    origin = state_origin(vectors, 4.9)
+    print(f"origin of 4.9 ns at {origin:.3f} ns")
+    assert origin == pytest.approx(3.0, abs=1e-9)
+    with pytest.raises(AssertionError, match="does not rise before"):
+        state_origin(vectors, 0.9)
 
 
 @pytest.mark.parametrize("length, fails", [(8.49, False), (8.51, True)])
 def test_select_length_just_past_the_limit(length, fails):
-    selects = derive_selects(made_up(30, selects={0: [(5, 5 + length)]}))
+    selects = derive_selects(made_up(30, {SELECTS[0]: [(5, 5 + length)]}))
     print(f"SELECT0 high {length} ns:", check_selects(selects))
     assert bool(check_selects(selects)) == fails
 
 
 @pytest.mark.parametrize("overlap, fails", [(0.29, False), (0.31, True)])
 def test_select_overlap_just_past_the_limit(overlap, fails):
-    selects = derive_selects(made_up(30, selects={3: [(5, 13)], 4: [(13 - overlap, 21)]}))
+    selects = derive_selects(made_up(30, {SELECTS[3]: [(5, 13)], SELECTS[4]: [(13 - overlap, 21)]}))
     print(f"SELECT3 and SELECT4 both high {overlap} ns:", check_selects(selects))
     assert bool(check_selects(selects)) == fails
 
 
-@pytest.mark.parametrize("offset, fails", [(0.24, False), (0.26, True)])
-def test_state_grid_just_past_the_tolerance(offset, fails):
+@pytest.mark.parametrize("first, second", [(0.1, 0.25), (0.25, 0.1)])
+def test_two_overlaps_pick_the_longer(first, second):
+    passes = [(10, 11), (20, 21)]
+    charges = [(11 - first, 15), (21 - second, 25)]
+    overlap, pulse, charge = worst_overlap(passes, charges)
+    print(f"overlaps {first} and {second} ns: worst {overlap:.3f} ns, PASS {pulse}, CHARGE {charge}")
+    assert overlap == pytest.approx(max(first, second), abs=1e-9)
+
+
+@pytest.mark.parametrize("length, fails", [(0.79, True), (0.81, False), (1.19, False), (1.21, True)])
+def test_pass_length_just_past_each_limit(length, fails):
+    passes = spans_of(made_up(30, {PASS: [(10, 10 + length)]}), PASS)
+    print(f"PASS high {length} ns:", check_pass(passes, []))
+    assert bool(check_pass(passes, [])) == fails
+
+
+@pytest.mark.parametrize("overlap, fails", [(-0.01, False), (0.01, True)])
+def test_pass_charge_overlap_just_past_the_limit(overlap, fails):
+    vectors = made_up(30, {PASS: [(10, 11)], CHARGE: [(3, 10 + overlap), (11 - overlap, 18)]})
+    passes, charges = spans_of(vectors, PASS), spans_of(vectors, CHARGE)
+    print(f"PASS and CHARGE overlap {overlap} ns at each end:", check_pass(passes, charges))
+    assert len(check_pass(passes, charges)) == (2 if fails else 0)
+
+
+@pytest.mark.parametrize("offset, fails", [(-0.26, True), (-0.24, False), (2.24, False), (2.26, True)])
+def test_state_just_past_the_tolerance(offset, fails):
     phases, _ = read_table(TABLE)
-    windows = [Window(kind, index, 100 + getattr(phase, f"{kind}_state") * STATE_NS, 0)
-               for index, phase in phases.items() for kind in ("charge", "empty")]
-    windows = sorted(windows, key=lambda window: window.start)
-    windows[-1] = windows[-1]._replace(start=windows[-1].start + offset)
-    failures = check_states(windows, phases) + check_slice_order(windows)
-    print(f"last empty {offset} ns late:", failures)
+    windows = shifted(planned(), "empty", 0, offset - 1.7)
+    failures = check_states(windows, phases, ORIGIN_NS)
+    print(f"slice 0 empties {offset} ns after the start of its state:", failures)
     assert bool(failures) == fails
 
 
 def test_states_out_of_order_fail():
     phases, _ = read_table(TABLE)
-    swapped = {**phases, 2: phases[3], 3: phases[2]}
-    windows = [Window(kind, index, getattr(phase, f"{kind}_state") * STATE_NS, 0)
-               for index, phase in swapped.items() for kind in ("charge", "empty")]
-    windows = sorted(windows, key=lambda window: window.start)
-    print("slices 2 and 3 swapped:", check_states(windows, phases), check_slice_order(windows))
-    assert check_states(windows, phases) and check_slice_order(windows)
+    swapped = [window._replace(slice={2: 3, 3: 2}.get(window.slice, window.slice)) for window in planned()]
+    states, order = check_states(swapped, phases, ORIGIN_NS), check_slice_order(swapped)
+    print("slices 2 and 3 swapped:", states, order)
+    assert states and order
+
+
+@pytest.mark.parametrize("late, fails", [(0.24, False), (0.26, True)])
+def test_charge_step_just_past_the_tolerance(late, fails):
+    windows = shifted(planned(), "charge", 3, late)
+    print(f"slice 3 charges {late} ns late:", check_slice_order(windows))
+    assert bool(check_slice_order(windows)) == fails
+
+
+@pytest.mark.parametrize("late, fails", [(0.24, False), (0.26, True)])
+def test_period_just_past_the_tolerance(late, fails):
+    windows = shifted(planned(periods=2), "empty", 5, -late)
+    print(f"slice 5 empties {PERIOD_NS + late} ns after its previous empty:", check_once_per_period(windows, 2))
+    assert bool(check_once_per_period(windows, 2)) == fails
+
+
+@pytest.mark.parametrize("kind", ["charge", "empty"])
+def test_missing_or_extra_window_fails(kind):
+    windows = planned(periods=2)
+    last = [window for window in windows if (window.kind, window.slice) == (kind, 6)][-1]
+    dropped = [window for window in windows if window != last]
+    added = last._replace(start=last.start + PERIOD_NS, end=last.end + PERIOD_NS)
+    extra = sorted(windows + [added], key=lambda window: window.start)
+    print(f"one {kind} window of slice 6 dropped:", check_once_per_period(dropped, 2))
+    print(f"one {kind} window of slice 6 added:", check_once_per_period(extra, 2))
+    assert check_once_per_period(dropped, 2) and check_once_per_period(extra, 2)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("2,8,10,1.0", "2,8,ten,1.0"), "row 3 is garbled"),
-    (lambda text: text.replace("7,28,30,1.0\n", ""), "slices .* not 0 to 7"),
-    (lambda text: text.replace("3,12,14,1.0", "3,12,14,0.5"), "least_gap_ns differs"),
+    (lambda text: text.replace("2,9,24,23.0", "2,9,twenty,23.0"), "row 3 is garbled"),
+    (lambda text: text.replace("7,29,12,23.0\n", ""), "slices .* not 0 to 7"),
+    (lambda text: text.replace("3,13,28,23.0", "3,13,28,20.0"), "least_gap_ns differs"),
+    (lambda text: text.replace("4,17,0,23.0", "4,17,32,23.0"), "state outside 0 to 31"),
     (lambda text: text.replace("empty_state,", "empty,"), "columns"),
-], ids=["garbled", "missing-slice", "two-gaps", "renamed-column"])
+], ids=["garbled", "missing-slice", "two-gaps", "state-outside", "renamed-column"])
 def test_bad_table_fails(tmp_path, change, message):
     path = tmp_path / TABLE.name
     path.write_text(change(TABLE.read_text()))
@@ -429,7 +586,7 @@ def test_missing_table_fails(tmp_path):
 
 def test_truncated_raw_fails(tmp_path):
     text = (b"Title: case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
-            b"Variables:\n\t0\ttime\ttime\n\t1\tv(xdut.charge)\tvoltage\nBinary:\n")
+            b"Variables:\n\t0\ttime\ttime\n\t1\tv(xdut.charge0)\tvoltage\nBinary:\n")
     path = tmp_path / "case.raw"
     path.write_bytes(text + np.zeros(5).tobytes())
     with pytest.raises(v2i_post.Refused, match="truncated or garbled"):

@@ -36,11 +36,11 @@ DECK = """V2I run cost, {label}, {length} ns
 .temp 27
 {includes}
 VDD VDD 0 PWL(0 0 20n 1.8)
-VPHASE PHASE 0 PULSE(0 1.8 1n 50p 50p 950p 2n)
+VPHASE PHASE 0 PULSE(0 1.8 1n 100p 100p 900p 2n)
 EBIAS VBIAS 0 VDD 0 {{256 / 576}}
 VSOURCE SOURCE 0 {{1.8 * 239 / 576}}
 VRAMP RAMP 0 {{1.8 * 239 / 576}}
-XDUT VDD 0 PHASE VBIAS SOURCE RAMP v2i
+XDUT VDD 0 VDD PHASE VBIAS SOURCE RAMP v2i
 .control
 tran 20p {length}n
 rusage totaltime
