@@ -18,6 +18,7 @@ DUT = "Xdut d clk qb vdd 0 dynamic_flip_flop"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+KIT_DEVICE = re.compile(r"^X\w+ .*\bsky130_fd_pr__\w+ ")
 
 VDD = 1.8
 PERIOD_NS = 2.0
@@ -200,7 +201,13 @@ def stand_in_deck(levels, delays_ps, initial=0.0):
     source = " ".join(f"{time:.4f}n {level:.4f}" for time, level in points)
     deck = DECK.read_text()
     assert deck.count(DUT) == 1
-    return deck.replace(DUT, f"Vqb qb 0 pwl({source})")
+    deck = deck.replace(DUT, f"Vqb qb 0 pwl({source})")
+
+    # Drop the kit inverters, which only load the ideal QB source, so that
+    # the run needs no model library and takes well under a second.
+    kept = [line for line in deck.splitlines() if not KIT_DEVICE.match(line)]
+    assert len(kept) < len(deck.splitlines())
+    return "\n".join(kept) + "\n"
 
 
 def alternating():
@@ -208,7 +215,8 @@ def alternating():
 
 
 def run_stand_in(folder, levels, delays_ps):
-    return run_bench(folder, "tt", 27, deck=stand_in_deck(levels, delays_ps))
+    title, _, body = stand_in_deck(levels, delays_ps).partition("\n")
+    return simulate(folder, "stand_in", f"{title}\n.param vdd={VDD}\n{body}")
 
 
 @pytest.mark.parametrize("worst_edge", [10, 18, 11, 19])
