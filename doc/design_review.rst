@@ -20,9 +20,15 @@ is a finding of its first matched arrays, and R34 is a finding of its mirror
 arrays. R44 and R45 are findings of its reference string, and R46 and
 R47 of its MIM bank. Rows R48 to R57 are findings of the sizing script
 ``designs/interpolator/sizing.py`` and of the V2I and the dynamic flip-flop
-at schematic level. Rows R35 to R43
-are the findings of the reviews after the mirror arrays in "Design review of
-the architecture", and their fixes are in the plan.
+at schematic level, and rows R70 to R72 are findings of the V2I's repair on
+issue 23. Rows R35 to R43 are the findings of the reviews after
+the mirror arrays in "Design review of the architecture", and rows R58 to R69
+are the findings of its section "Review after the sizing script", which
+starts from R44 to R57. R58 and R59 rest on two studies of the RAMP followers
+and the DAC trees on the kit's models. R60 to R64 come from a reading of the
+plan as changed for those two, and R65 to R69 from a reading of the plan's
+new section "Event timing". The fixes of R35 to R43 and of R58 to R69 are in
+the plan.
 
 Each row names the test or run that must judge its fix. The rows that judge
 R12 to R17, R19 to R23 and R27 to R29 are the project's own rows in
@@ -794,63 +800,78 @@ work starts, and its findings are added here as new rows.
      - The library's pfet 1:16 mirror puts the V2I's branch unit and the
        sixteen ramp units on one gate of 2.1 pF, and each unit needs 1.45 to
        1.68 V of gate drive at 6.25 uA, so the amplifier drives the gate
-       between 0.12 and 0.35 V and slews it about 1.5 V at power-up. No
-       filter fits between the branch unit and the ramp units. The
-       start-up pull-down overshoots, the amplifier's 0.9 uA tail then slews
-       the gate back, and the loop rings. The mirrored current settles to
-       0.1 % in 1.14 us at tt_hot and not within the 2 us run at ff_cold,
-       against 0.4 us.
+       between 0.12 and 0.36 V and slews it about 1.5 V at power-up. The
+       first V2I's start-up pull-down overshot, its amplifier's 0.9 uA tail
+       slewed the gate back, and the current settled to 0.1 % in 1.14 us at
+       tt_hot and not within 2 us at ff_cold, against 0.4 us.
      - High. The wake-up bench and the settling of every bench from .ic
        depend on it.
-     - Partly fixed. The amplifier reads a tracked and held copy of a
-       plate's level, which keeps the 125 MHz ripple at 0.020 to 0.046 %
-       without a filter at the gate. The settling is not fixed. A slew
-       boost, a start-up pull-down that stops at a replica's level, or
-       mirror units of less gate capacitance are the candidates.
-     - ``v2i_settling`` of ``v2i`` in ``signoff/v2i.toml``, run by
-       ``signoff run signoff/v2i.toml`` on issue 16.
+     - Partly fixed on issue 23. A replica of the unit on the gate is held
+       against a reference current, and the kick stops when the replica
+       carries it and then turns the reference off. It is armed again only
+       while SAMPLE is near VSS. The kick still ends with the current up to
+       30 % high, and the amplifier can source only its 2 uA tail into the
+       gate's 3 pF, so the current has not settled in the bench's 0.8 us at
+       any corner. Three attempts are in "Ramp phase interpolator",
+       section V2I.
+     - ``v2i_settling`` of ``v2i_power_up`` in ``signoff/v2i.toml``, run by
+       ``signoff run signoff/v2i.toml`` on issue 23.
      - Open, on ``signoff/pending``.
    * - R49. The amplifier holds the plate a few mV below VBIAS (V2I)
-     - The amplifier's output sits between 0.12 and 0.35 V and its diode
-       higher, so its input pair and load carry unequal currents. A run of
-       the bench's deck that also saved the amplifier's nodes, outside the
-       bench, held the sampled level 2 to 8 mV below VBIAS, lowest at
-       ss_cold. The sizing script's hand model leaves this out, and the
-       mirrored current lies 0.27 to 1.36 % below its value. The current
-       over M x VBIAS x f x CBIAS of the drawn units runs from 1.013 at
-       ss_hot to 1.034 at ff_hot, a spread of 2 % against a slope budget of
-       0.5 %.
+     - The first amplifier's output sat between 0.12 and 0.35 V and its
+       diode higher, so its input pair and load carried unequal currents.
+       A run of the bench's deck that also saved the amplifier's nodes,
+       outside the bench, held the sampled level 2 to 8 mV below VBIAS,
+       lowest at ss_cold, and the current over M x VBIAS x f x CBIAS of the
+       drawn units ran from 1.013 at ss_hot to 1.034 at ff_hot.
      - High. RAMP's parasitics can follow the slices' switches and wiring
        but not an amplifier's offset.
-     - None yet. A second gain stage, an offset store on the non-overlap
-       phases, or a higher gate level would each cut it.
-     - ``v2i_current`` of ``v2i``, within 1 %, and the printed
-       ``current_ratio``, run by ``signoff run signoff/v2i.toml`` on issue
-       16.
-     - Open, on ``signoff/pending`` at ss_hot and ff_hot.
+     - Fixed in the amplifier on issue 23, open in the switches. The pair
+       is folded onto loads at the mirror unit's density with a bias copied
+       from the same device, so its twin node sits at the output's level at
+       every corner, and a DC analysis of the amplifier alone gives -0.20
+       to +0.15 mV. The plates are handed to the amplifier themselves, and
+       two reference plates behind the same switches are charged from a
+       held VBIAS. The bench's ``vfb_error`` is -0.73 to +0.63 mV, against
+       0.4 mV, and the rest comes from the charge switches, whose VFB side
+       ramps while the reference side is held.
+     - ``vfb_error`` and ``v2i_current`` of ``v2i``, run by ``signoff run
+       signoff/v2i.toml`` on issue 23, and ``test_v2i_bench.py``, which
+       compares ``vfb_error`` with a DC analysis of the amplifier alone at
+       a planted 5 mV.
+     - ``v2i_current`` met, -0.86 to -0.15 %. ``vfb_error`` open, on
+       ``signoff/pending``.
    * - R50. The default reltol stops the V2I's transient (V2I)
-     - With ngspice's reltol of 1e-3, the V2I's transient stops near 130 ns
-       at every corner with "timestep too small", with trapezoidal and Gear
-       integration alike.
+     - With ngspice's reltol of 1e-3, the V2I's transient stopped near 130
+       ns at every corner with "timestep too small", with trapezoidal and
+       Gear integration alike.
      - Medium. The plan counts on reltol 2e-3 to save a quarter of every
        whole-block run.
-     - ``benches/v2i.sp`` sets reltol 1e-4, which runs through. The lever
-       is checked again on the ramp core.
-     - The ``v2i`` bench at six corners on issue 16.
-     - Fixed for the bench. The lever is open.
+     - Fixed at the deck on issue 23. The counter and decoder alone stop
+       the same way, at a rising edge of PHASE, and neither a static
+       flip-flop in place of the dynamic one, a conductance from every node
+       to ground nor a resistor behind each source helped. PHASE's 50 ps
+       edges were the cause: with 100 ps, as the clock path's buffers give,
+       reltol 1e-3 and 2e-3 run through and the current matches reltol 1e-4
+       within 0.01 % at tt_hot, ss_cold and ff_hot. Both V2I decks run at
+       reltol 2e-3.
+     - The ``v2i`` and ``v2i_power_up`` benches at six corners on issue 23,
+       and the study runs named in "Ramp phase interpolator", section V2I.
+     - Fixed for the V2I. The ramp core checks the lever again.
    * - R51. The counter's clock costs more than the plan allows (V2I)
-     - Six dynamic flip-flops and their clock buffer switch at 500 MHz. The
-       ``v2i`` bench reads the V2I's own supply, ``supply_ua``, at 70 to
-       80 uA, of which the branch and the amplifier take about 8 uA,
-       against 20 uA for the V2I and the divide-by-32 in the plan's power
-       table. The sizing script's first estimate, 36 uA from C x VDD x f
-       with 40 fF, was half the measured figure, and its input is now
-       80 fF.
-     - Low. The power table stays within 1.5 mW.
-     - None. Gating the clock would leave dynamic nodes floating longer
-       than a period.
-     - ``make sizing``, power table, and ``supply_ua`` of ``v2i``.
-     - Recorded.
+     - Six dynamic flip-flops and their clock buffer switched at 500 MHz and
+       took 62 to 72 uA, against the power table's 30 uA for the
+       divide-by-32 and its decoder (R61).
+     - Medium. The power table's margin is 4 % of its limit.
+     - Partly fixed on issue 23. Only the first divider and the clock buffer
+       run at 500 MHz, the second divider at 250 MHz and the Johnson
+       counter and decoders at 125 MHz. The ``counter_supply`` row reads 44
+       to 58 uA. Halving the decoders' pfets gave 47 and 52 uA at tt_hot and
+       ff_hot. The flip-flop's clock load of about 7 fF and the first
+       divider carry most of what is left.
+     - ``counter_supply`` of ``v2i`` in ``signoff/v2i.toml``, run by
+       ``signoff run signoff/v2i.toml`` on issue 23.
+     - Open, on ``signoff/pending``.
    * - R52. The whole block holds more than 900 devices (sizing)
      - Counted part by part, the interpolator holds 1,639 extracted MOS
        devices, 1,249 with the library's own flip-flops and 1,213 with
@@ -914,3 +935,283 @@ work starts, and its findings are added here as new rows.
      - ``dynamic_flip_flop`` bench in ``signoff/v2i.toml`` and
        ``tests/test_v2i_timing.py``, which ran at tt and 27 C only.
      - Recorded.
+   * - R58. No RAMP follower at the planned current holds its lag change
+       within 0.5 ps
+     - The project's pfet_01v8_lvt follower of 32 by 0.35 um in its own
+       well, at 40 uA into 10 fF, changes its lag by 12.55 ps from code 0 to
+       code 31 at tt and 125 C, and by 38 ps once the well's junction to the
+       substrate is added. Nearly all of that is settling after the trough
+       turn, because the gate capacitance that the well bootstraps gives a
+       settling time of about 150 ps against a steady lag of 51 ps. Over the
+       six corners the best follower tried, 16 by 0.35 um with its well on
+       its gate, still changed by 0.60 ps at 150 uA, and an nfet_01v8_lvt
+       follower by 6.5 ps. A first path of well-on-gate followers at 90 uA
+       and an nfet-input comparator of 95 uA changed by 2.3 to 3.7 ps at tt
+       and ff, and at ss its input pair left saturation at code 31.
+     - High
+     - A reads its DAC window w LSB higher on the rising ramp and B its
+       mirror window w LSB lower, so each crossing of A comes w x 15.6 ps
+       later after the trough turn and the residue shrinks by about
+       exp(-w x 15.6 ps / settling time). A's code 31 bounds w from above.
+       The sizing script sets w, the followers and the comparator together
+       against the error budget's line of 1 ps and the power table. A well
+       tied to the gate waits for the kit's pnp and leakage to be checked at
+       125 C. A later study on the kit's models met the line with a
+       comparator of 45 to 69 uA behind a 120 uA follower, -0.57 to
+       +0.61 ps at six corners for w of 0 and 2, with its first stage's
+       reset released about 40 ps before the trough.
+     - ``follower_lag_change_ps`` in ``ramp`` on ``ramp_core`` and
+       ``path_delay_change_ps`` in ``comparator`` on ``comparators``, then
+       ``codes``. Not run yet. The study's reset was an ideal pulse timed at
+       tt, and nothing in it was extracted or mismatched.
+     - Fix in the plan. Study run, benches not built.
+   * - R59. The DAC taps need decoupling, and the boundary select needs time
+     - On the library's string with two five-level trees of nfet_01v8_lvt
+       switches of 1 by 0.15 um and a follower gate of 10 fF, at tt and ff
+       at 125 C and ss at -40 C, a tree moved 31 taps is still 0.97 to
+       1.03 LSB short 2 ns later. Presetting the idle tree 31 taps away moves
+       the active level by 0.52 to 0.56 LSB at 2 ns, and by 0.045 to
+       0.050 LSB once each tap carries 200 fF of MIM, as a common shift that
+       decays with about 100 ns. A select from a tree at V31 to a settled
+       tree at V0 leaves 0.80 to 1.7 LSB at the follower's gate 750 ps later
+       and 0.16 to 0.34 LSB after 2 ns with every select tried, because the
+       gate's 31-LSB move draws its charge from the tree and the taps near
+       it.
+     - High
+     - Every DAC tap carries MIM decoupling of about 200 fF, set by the
+       sizing script. Each comparator's two trees serve the even and the
+       odd quadrants, and the idle tree holds the adjacent quadrant's
+       boundary tap, preset when the code crosses the middle of a quadrant.
+       The select is built from complementary switches with half-size
+       dummies on both sides, switches right after the comparator's last
+       crossing of the old code and drives a small DAC-level follower gate.
+       The codes bench enters each boundary pair by a one-code step, and the
+       datasheet states how long a larger jump takes.
+     - The ``dac`` bench on the ``dac`` block, with the residue within
+       0.5 LSB at the first crossing and within 0.02 LSB at the third edge,
+       then ``code_update`` and the ``codes`` rows. Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R60. A large window offset leaves comparator B no room
+     - B fires 1 ns after A wherever the duty servo sets it, so it crosses
+       code 31 at (17 - w) LSB above the trough, and a step back from 32 to
+       31 leaves it only (16 - w) LSB of falling ramp before the freeze. The
+       sizing script gives B 37.4 mV of overdrive at ss and 125 C for w = 0,
+       and each LSB of w costs about 3 mV. At w = 8, B keeps about 13 mV where
+       it needs 15 mV with its offset, and at the lower trim limit of
+       -22.4 mV it is 9 mV short, so every one-code step down across a
+       boundary loses an OUT cycle. At steady code 31 and the low trim limit
+       about 1.4 mV is left, and the start-up of R13 can lock at 250 MHz.
+     - High
+     - w follows from B's room at code 31 and at the step back, with the
+       trim limits sized at that w, which allows about 0 to 3. The plan takes
+       0 to 2, since the study of R58 failed at 3. A's follower carries the
+       speed that R58 needs. B's crossings set only the falling edge, so its
+       followers run at a fraction of A's current.
+     - ``step_back_fires`` and B's delays in ``comparator``,
+       ``startup_period`` and ``startup_duty``, then ``down_step_dnl``. The
+       rows stand on ``signoff/pending``. Not run yet.
+     - Fix in the plan. Benches not built.
+   * - R61. The power table left out the code and DAC registers
+     - The plan clocks 26 registers, 14 that capture and retime D, 10 code
+       bits of the idle trees and 2 select states, and the power table held
+       none of them. At about 11 uA for each of the library's dynamic
+       flip-flops at 500 MHz (R51), or 23 uW for the kit's ``dfxtp_1``, they
+       take 0.52 to 0.6 mW, and capture bits clocked on every CLK_P edge at
+       1 GHz would double their share. The table also held the ramp current
+       as drawn, 114 uA, where extraction gives 125 uA. The total comes to
+       about 1.9 mW against the specification's 1.5 mW.
+     - High
+     - D is captured only on the CLK_P edge on which I rises, at 500 MHz,
+       and the idle-tree and select registers are clocked only when a code
+       changes. The table now holds the registers, the extracted ramp
+       current, a counter whose later stages run slower and comparators of
+       100 uA, for 1.44 mW. It names the counter, the registers, the
+       comparators and the string as the places to cut.
+     - The sizing script's power table, which does not hold the registers
+       yet, the supply current that each block's issue measures, then
+       ``power`` in ``codes``. Not run yet.
+     - Fix in the plan. Sizing script not updated, benches not built.
+   * - R62. The codes bench measured the codes right after a 31-code jump
+     - In the sequence 32 to 63, 64 to 95 and 96 to 127, A's active tree
+       moves 31 taps in the same change that presets the idle tree, and the
+       47 decoupled taps of the section tilt in a slow mode of about 5.3 ns.
+       With ideal switches and a lumped tree the level was still 0.083 and
+       0.058 LSB off at the third and fourth edges at ss and 125 C, 0.19 and
+       0.14 LSB with every node of the path swinging, and it met the error
+       budget's DAC line only after 14 to 16 ns. d(63), d(95) and d(127) then
+       read about 0.06 LSB early, three times that line, on the boundary
+       steps and on the wrap.
+     - High
+     - The codes bench reaches each jump target through one extra dwell, as
+       in 32, 62, 63, for about 4 core-minutes more. A jump goes through the
+       idle tree too, which is preset to the new tap while the old code stays
+       in force, and the select switches about 16 ns later. Every code change
+       then meets ``code_update`` at its first edge, a jump's dwell in the
+       bench is its latency plus 8 ns, and the datasheet states the latency.
+     - The jump case of the ``dac`` bench, then ``dnl`` in ``codes``. Not
+       run yet.
+     - Fix in the plan. Benches not built.
+   * - R63. At a step back, A's select comes too close to A's next crossing
+     - At the step from 32 to 31, A first crosses code 31 at
+       2734 + 15.6 w ps after the Q edge, and a freeze that switched the taps
+       between 2000 and 2500 ps left 0.23 to 0.98 ns before that crossing.
+       A's select cannot come before the old peak at 1500 ps, or the rising
+       ramp would cross A's new, higher level and fire A twice. Even there
+       the gap is only 1.23 to 1.36 ns, and the select's decay of about
+       0.78 ns in R59 leaves 0.4 to 0.84 LSB, against the first crossing's
+       limit of R59.
+     - Medium
+     - At a step back A's select switches at the old peak and B's after B
+       has fired. The select and the DAC-level follower's gate are sized for
+       a residue within that limit 1.25 ns after the select, and the ``dac``
+       bench adds the step-back timing.
+     - The step-back case of the ``dac`` bench, then ``code_update`` and
+       ``down_step_dnl``, which stand on ``signoff/pending``. Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R64. The run-time table understated the block benches
+     - The table allowed 12 core-minutes for four block benches. The ``v2i``
+       bench alone, 2 us from power-up at six corners, took 20 core-minutes
+       on the schematic, and with its mirror and bank extracted it runs at
+       0.312 s per simulated ns against 0.087 s, about 70 core-minutes. The
+       table's own total was 235 core-minutes against 200.
+     - High
+     - Power-up is simulated once, by ``wakeup`` on ``ramp_core``, and the
+       ``v2i`` bench runs for about 0.3 us from its operating point. The
+       whole-block benches, three quarters of the table, come down before
+       any is added, through a settle of 30 ns from each corner's own
+       operating point, 6 ns dwells inside a quadrant where the DAC allows,
+       and fewer register and tree devices. A budget of 110 core-minutes was
+       weighed and not taken. CI's hard limit is 120 minutes, and
+       200 core-minutes take about 100 minutes on two cores, so the budget
+       stays at 200 and is measured block by block.
+     - The run time that ``.ci/run`` prints, and the cost per simulated ns
+       that each block's issue measures. Not run yet.
+     - Planned. The table, now 245 core-minutes, is planned again from each
+       block's measured cost before any whole-block bench is added.
+   * - R65. The freeze parked the source's node where it already was
+     - In every steady fall the source's steered node sits on the dump node
+       near VCTRL, so parking it at its trough level during a freeze changed
+       nothing. At 32 to 31 the source rejoins RAMP at 2000 ps at VCTRL with
+       no difference across its switch, where a steady trough gives it
+       +100 mV, which is the case of R40. RAMP then sits 4.27 mV low at tt,
+       A fires at 2255.8 ps instead of 2234.4 ps, and the step back reads
+       +0.37 LSB where -1 LSB is due, a DNL error of 1.37 LSB. Read as RAMP's
+       own trough level, VCTRL - 100 mV, the park would drop RAMP by 8.5 mV,
+       2.7 LSB.
+     - High
+     - The node is parked 100 mV above VCTRL, the difference it meets at a
+       steady trough, or it is isolated by a cascode. With about 22 fF on the
+       node, a park within 7 mV leaves 0.3 mV on RAMP, so the limit of R66
+       needs the park within about 2 mV.
+     - ``freeze_resume_step`` in ``servo_offset``, then ``down_step_dnl``,
+       which stands on ``signoff/pending``. Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R66. The steps left by a hold and a freeze were outside the error
+       budget
+     - A hold at a step up leaves -0.24 mV on RAMP in R40's simulation,
+       0.077 LSB, and ``freeze_resume_step`` allowed 0.3 mV. Either step
+       shifts every crossing until the DC servo removes it, and a servo of
+       about 20 ns still leaves about 0.2 mV, 0.065 LSB, at the third and
+       fourth edges, 2.25 and 4.25 ns after the hold. With the budget's sum
+       at 0.45 LSB the boundary step reaches 0.515 LSB up and about 0.53 LSB
+       down, past the specification's 0.5 LSB. On a dither of 31 and 32 the
+       two steps have one sign and settle near -0.8 mV, 0.2 LSB on both
+       codes.
+     - High
+     - The error budget gets a line of 0.03 LSB for these steps, 0.1 mV
+       each, which brings its sum to 0.48 LSB. ``servo_offset`` gains the
+       row ``hold_step`` at that limit, and ``freeze_resume_step`` narrows to
+       it from 0.3 mV.
+     - ``hold_step`` and ``freeze_resume_step`` in ``servo_offset``, then
+       ``dnl``, ``down_step_dnl`` and ``dither_shift``. Not run yet.
+     - Fix in the plan. Bench not built.
+   * - R67. The mux changed on the rising edge of the phase it dropped
+     - At 31 to 32 the table of "Wadtile architecture", section Event
+       timing, moved the mux to q + 1 at 2000 ps, where q + 1 is low and q,
+       still selected, rises. A select clocked by that edge lands 100 to
+       250 ps later, and CLK_SEL pulses high for that long. A's reset is
+       released and applied again, B is reset and fires a second time, and
+       the source stays off RAMP only if the hold wins the race against the
+       pulse at its driver. Each picosecond the hold loses puts 0.2 mV on
+       RAMP, 0.064 LSB on every later crossing.
+     - Medium
+     - The mux changes only while both phases are low, at the falling edge
+       of q + 1, which is 1500 ps at a step up and 1000 ps at a step down. At
+       a step up the hold then keeps the sink off RAMP from q's rising edge
+       at 2000 ps through its replica branch, and at a step down the freeze
+       keeps the source off RAMP until q + 1 rises at 2000 ps.
+     - ``hold_edge_skew`` in ``divider``, then ``down_step_dnl`` and
+       ``code_update``. The rows stand on ``signoff/pending``. Not run yet.
+     - Fix in the plan. Benches not built.
+   * - R68. Signal path step 4 still switched A's taps during the freeze
+     - Step 4 of "Wadtile architecture", section Signal path, still let both
+       DAC taps switch during the freeze after B fires, as R19 set, while
+       the DAC section and the table of Event timing switch A's select at
+       the old peak, as R63 sets. Built from step 4, A's select lands 234 to
+       766 ps before A crosses at 2234 to 2266 ps. That close to a 31-tap
+       select, R59 measured more residue than the first crossing allows.
+     - Medium
+     - Step 4 now says that A's select switches at the old peak and B's
+       after B has fired.
+     - The step-back case of the ``dac`` bench, then ``code_update``. Not
+       run yet.
+     - Fix in the plan. Bench not built.
+   * - R69. A boundary row started wherever the capture edge fell
+     - D is captured on the CLK_P edge on which I rises, and for each old
+       phase that edge falls at another point of the row. At 64 to 63 from
+       phase IB, I rises at the old peak at 1000 ps, so B's select and the
+       freeze run while A keeps its old level, and A, released at 1960 ps
+       onto a RAMP frozen 50 mV above that level, fires at once, 17 LSB
+       early. At 63 to 64 from phase Q the capture at 1500 ps falls between
+       A at 734 ps and B at 1734 ps, so A fires at 3234 ps where 2750 ps is
+       due, intervals of 2500 and 1516 ps, and 95 to 96 fails the same way.
+       ``steps`` held only 32 to 31 and 0 to 127, where the capture meets the
+       start or the end of the freeze.
+     - Medium
+     - Each row of the table of Event timing starts at A's first crossing of
+       the old code after the retimed code is ready and runs to its end with
+       that code, and a newer code waits for the row's end. ``steps`` adds
+       64 to 63 and 96 to 95.
+     - ``steps`` with the four one-code steps down, then ``down_step_dnl``
+       and ``code_capture``, which stand on ``signoff/pending``. Not run
+       yet.
+     - Fix in the plan. Bench not built.
+   * - R70. The V2I's loop is slower than its model (V2I)
+     - The sizing script models the loop from one 8 ns window to the next,
+       with the current, VFB's level and SAMPLE each keeping a share of its
+       last value, and gives a slowest mode of 23 to 34 ns. A 1 mV step of
+       VBIAS on the bench's deck took about 130 ns to reach its new current,
+       overshot by about 12 % and settled after about 300 ns at tt_hot,
+       ss_cold and ff_hot. From each corner's operating point, whose
+       current the sizing script gives 0.15 to 0.86 % high, the current
+       settles to 0.1 % in 0.30 to more than 0.6 us, against 0.1 us.
+     - High. Every bench from .ic must settle in 0.1 us (section Run time).
+     - None yet. A smaller input pair settled no faster. The model leaves
+       out the amplifier's bias, which follows the gate through NB's 1.6
+       pF, and no cause of the difference was isolated.
+     - ``v2i_settling_ic`` of ``v2i``, run by ``signoff run
+       signoff/v2i.toml`` on issue 23, and the step study named in "Ramp
+       phase interpolator", section V2I.
+     - Open, on ``signoff/pending``.
+   * - R71. The reference plates kick a bare string tap (V2I)
+     - The reference plates charge from VBIAS through the slice's switches.
+       Behind the string tap's 14.2 kOhm alone, their edges moved VBIAS by
+       0.1 V, and the plates ended 1.5 mV low after 1 us at tt_hot.
+     - Medium. The string's own capacitance holds a real tap, but VBIAS is
+       the reference of the slope.
+     - A 0.5 pF MOS capacitor on VBIAS in the V2I, which brought the plates
+       to 0.5 mV low in the same run and VBIAS's ripple to 1.5 mV.
+     - A study run on issue 23, then ``vfb_error``.
+     - Fixed.
+   * - R72. The Johnson counter's held outputs crossed a rail (V2I)
+     - The counter's flip-flops run on a 1 ns pass phase every 8 ns, so
+       their outputs float for 7 ns. With the outputs on the decoders'
+       gates, CHARGEB's edge pulled one to -0.39 V for 6.5 ns at tt and
+       27 C, and the selects of two windows overlapped by 0.21 ns.
+     - Medium. A junction forward-biased at 125 C leaks the held state.
+     - Each held output now drives one inverter only, and the decoders
+       read the inverters. The overlap of the selects is not changed.
+     - ``tests/test_v2i_timing.py`` at tt and 27 C, which judges the selects'
+       overlap within 0.3 ns and passed after the change. No test judges
+       the held levels, and they were not measured after the change.
+     - Changed, not measured.

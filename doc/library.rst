@@ -1942,7 +1942,11 @@ rising edge.
 
 Each of n1, n2 and QB floats for up to half a clock period in one of its
 states, so the cell needs a running clock. It is sized for 500 MHz, where
-nothing floats longer than 1 ns.
+nothing floats longer than 1 ns. The V2I also clocks it at 250 MHz and, on
+a pulse 1 ns wide, at 125 MHz, where QB floats for 7 ns. There each QB
+drives one inverter only, because the edges of gates on a floating QB
+pushed it 0.39 V below VSS at tt and 27 C ("Ramp phase interpolator",
+section V2I).
 
 .. list-table::
    :header-rows: 1

@@ -52,7 +52,7 @@ imports was served under its own name.
 | configuration | what it signs off | run by |
 |---|---|---|
 | `signoff/library.toml` | every library cell and matched array, with the leaf benches, the `mirror` bench, the reference string's `string` and `tap_settling` benches, the MIM bank's `mim` bench and coupling check, and the faults `ring_deleted`, `ladder_short_lvs`, `ladder_short_taps` and `mim_spacing` | `make test` |
-| `signoff/v2i.toml` | the interpolator's V2I and the library's dynamic flip-flop, held on their schematics, with the `v2i` and `dynamic_flip_flop` benches; named `interpolator-v2i` as a variant of the interpolator | `make test` |
+| `signoff/v2i.toml` | the interpolator's V2I and the library's dynamic flip-flop, held on their schematics, with the `v2i` bench from each corner's operating point, the `v2i_power_up` bench and the `dynamic_flip_flop` bench; named `interpolator-v2i` as a variant of the interpolator | `make test` |
 | `signoff/interpolator.toml` | the interpolator, with `codes`, `ramp` and `mismatch` | `make test` |
 | `signoff/interpolator_mc.toml` | the interpolator's 40-run Monte Carlo | `make mc40` |
 
