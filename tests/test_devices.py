@@ -58,3 +58,9 @@ def test_missing_kit_is_refused(corners, tmp_path):
 def test_ngspice_error_is_refused():
     with pytest.raises(devices.DeviceError, match="failed"):
         devices.run("broken deck\n.include /no/such/file.spice\n.op\n.end\n")
+
+
+def test_unset_kit_root_is_refused(corners, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(devices.DeviceError, match="PDK_ROOT is not set"):
+        devices.header(corner_named(corners, "tt_hot"))

@@ -485,6 +485,15 @@ def holds(card, side, size, scope):
     return low * (1 - EDGE) <= size < high * (1 - EDGE)
 
 
+def combined_folder(root=None):
+    """The kit's combined model folder: root, or $PDK_ROOT/sky130A/libs.tech/combined."""
+    if root is not None:
+        return Path(root)
+    if not os.environ.get("PDK_ROOT"):
+        raise ModelError("PDK_ROOT is not set, so the kit's models cannot be found")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+
+
 class Kit:
     """The kit's continuous models under root/continuous, read once each and evaluated by corner.
 
@@ -492,11 +501,8 @@ class Kit:
     """
 
     def __init__(self, root=None):
-        if root is None:
-            if not os.environ.get("PDK_ROOT"):
-                raise ModelError("PDK_ROOT is not set, so the kit's models cannot be found")
-            root = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-        self.folder = Path(root) / "continuous"
+        self.root = combined_folder(root)
+        self.folder = self.root / "continuous"
         if not self.folder.is_dir():
             raise ModelError(f"no continuous model folder at {self.folder}")
         self.files = {}

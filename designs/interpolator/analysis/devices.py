@@ -1,12 +1,13 @@
 """One kit device at its bias point, evaluated by ngspice"""
 
-import os
 import re
 import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from wadtile import models
 
 # The square law of wadtile.models reads the mirror unit's source-gate voltage
 # about 0.1 V off (R48), which is a current error of a third. The operating
@@ -24,11 +25,10 @@ class DeviceError(RuntimeError):
 
 def header(corner, kit_root=None):
     """The model lines of one corner: the kit's parameters, models and corner files, and its temperature."""
-    if kit_root is None:
-        if not os.environ.get("PDK_ROOT"):
-            raise DeviceError("PDK_ROOT is not set, so the kit's models cannot be found")
-        kit_root = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    kit_root = Path(kit_root)
+    try:
+        kit_root = models.combined_folder(kit_root)
+    except models.ModelError as error:
+        raise DeviceError(str(error)) from None
     spread = "typical" if corner.res == "nom" else corner.res
     files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{corner.res}.spice",
              f"continuous/parameters_cap_{corner.cap}.spice", "continuous/models_global.spice",

@@ -137,7 +137,8 @@ def analyse(inputs, kit, corners, results):
     gate_v, unit_gm = {}, {}
     for corner in corners:
         branch = expected[corner.name]["schematic_ua"] * 1e-6 / m
-        source_gate, gm = devices.source_gate(corner, PFET, unit["w"], unit["l"], 1, branch, inputs["vfb_mean_v"])
+        source_gate, gm = devices.source_gate(corner, PFET, unit["w"], unit["l"], 1, branch, inputs["vfb_mean_v"],
+                                               kit_root=kit.root)
         gate_v[corner.name] = corner.vdd - source_gate
         unit_gm[corner.name] = gm
         # VFB and slice 0 at the bench's start, 1 ns into window 0's charge
