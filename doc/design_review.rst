@@ -15,20 +15,20 @@ block-level verification" holds R26 to R30. Their fixes are in the plan. The
 rule changes of R19 to R23 and R27 to R30 are carried into the same section
 "Rules carried from the design reviews" of the design description.
 
-Rows R18, R31 and R32 are findings of the library's own leaf benches, R33
-is a finding of its first matched arrays, and R34 is a finding of its mirror
-arrays. R44 and R45 are findings of its reference string, and R46 and
-R47 of its MIM bank. Rows R48 to R57 are findings of the sizing script
+Rows R18, R31 and R32 are findings of the library's own leaf benches, R33 is
+a finding of its first matched arrays, and R34 is a finding of its mirror
+arrays. R44 and R45 are findings of its reference string, and R46 and R47 of
+its MIM bank. Rows R48 to R57 are findings of the sizing script
 ``designs/interpolator/sizing.py`` and of the V2I and the dynamic flip-flop
-at schematic level, and rows R70 to R72 are findings of the V2I's repair on
-issue 23. Rows R35 to R43 are the findings of the reviews after
-the mirror arrays in "Design review of the architecture", and rows R58 to R69
-are the findings of its section "Review after the sizing script", which
-starts from R44 to R57. R58 and R59 rest on two studies of the RAMP followers
-and the DAC trees on the kit's models. R60 to R64 come from a reading of the
-plan as changed for those two, and R65 to R69 from a reading of the plan's
-new section "Event timing". The fixes of R35 to R43 and of R58 to R69 are in
-the plan.
+at schematic level, rows R70 to R72 are findings of the V2I's repair on
+issue 23, and R73 is a finding of its extracted mirror. Rows R35 to R43 are
+the findings of the reviews after the mirror arrays in "Design review of the
+architecture", and rows R58 to R69 are the findings of its section "Review
+after the sizing script", which starts from R44 to R57. R58 and R59 rest on
+two studies of the RAMP followers and the DAC trees on the kit's models. R60
+to R64 come from a reading of the plan as changed for those two, and R65 to
+R69 from a reading of the plan's new section "Event timing". The fixes of
+R35 to R43 and of R58 to R69 are in the plan.
 
 Each row names the test or run that must judge its fix. The rows that judge
 R12 to R17, R19 to R23 and R27 to R29 are the project's own rows in
@@ -809,11 +809,11 @@ work starts, and its findings are added here as new rows.
      - Partly fixed on issue 23. A replica of the unit on the gate is held
        against a reference current, and the kick stops when the replica
        carries it and then turns the reference off. It is armed again only
-       while SAMPLE is near VSS. The kick still ends with the current up to
-       30 % high, and the amplifier can source only its 2 uA tail into the
-       gate's 3 pF, so the current has not settled in the bench's 0.8 us at
-       any corner. Three attempts are in "Ramp phase interpolator",
-       section V2I.
+       while SAMPLE is near VSS. The kick still ends with the current above
+       its final value, most at ff_hot, and the amplifier can source only
+       its 2 uA tail into the gate's 3 pF, so the current has not settled
+       in the bench's 0.8 us at any corner. Three attempts are in "Ramp
+       phase interpolator", section V2I.
      - ``v2i_settling`` of ``v2i_power_up`` in ``signoff/v2i.toml``, run by
        ``signoff run signoff/v2i.toml`` on issue 23.
      - Open, on ``signoff/pending``.
@@ -1215,3 +1215,10 @@ work starts, and its findings are added here as new rows.
        overlap within 0.3 ns and passed after the change. No test judges
        the held levels, and they were not measured after the change.
      - Changed, not measured.
+   * - R73. The extracted pfet mirror couples REF to OUT (V2I)
+     - VFB, on REF, steps in every window and moves charge on SOURCE, so
+       the ripple fails.
+     - High
+     - None yet.
+     - ``v2i_ripple`` once the V2I's layout exists.
+     - Open, on ``signoff/pending``.

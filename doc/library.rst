@@ -411,7 +411,10 @@ its GDS and SPICE as for any matched array.
 ``REF`` and ``GATE`` are separate pins. Tie them at the pins for a
 diode-connected reference, so that the reference's drain current does not
 flow in the gate's wire, or drive ``GATE`` from an amplifier, as the V2I
-does.
+does. The extracted layout couples ``REF`` to ``OUT``, which the schematic
+does not, so a step on ``REF`` moves charge on ``OUT``. In the V2I, ``REF``
+is VFB, which steps in every window, and with the extracted
+``pfet_mirror_1to16`` the V2I's ripple row fails.
 
 The reference unit sits at the centre of a core whose rows and columns are
 both odd. The generator takes output units nearest the centre first, each
@@ -798,9 +801,14 @@ own track, 0.40 um from any other, as near the middle of its step as one
 is free.
 
 VSS and VDD are labelled on the end plates because the string current flows
-in every ohm between a pin and the string. Each ohm there moves a DAC tap
-by about 0.005 LSB, so at the next level connect VSS and VDD to these
-plates with less than 3 ohm, or the tap row no longer holds there.
+in every ohm between a pin and the string. An ohm in the VSS pin raises a
+DAC tap k units above VSS by (576 - k) / (576 R) LSB, where R is one unit,
+and an ohm in the VDD pin lowers it by k / (576 R) LSB. The shift is
+largest on V0, 223 units up, at ff_cold, where the sizing script
+(``make sizing``) gives the unit 87.1 ohm. There each ohm in VSS moves V0 by
+0.0070 LSB. The ``string`` bench leaves the worst tap 0.0023 LSB off at
+ff_cold, so at the next level connect VSS and VDD to these plates with less
+than 2.5 ohm each, or the tap row no longer holds at the fast corners.
 
 Netlister and reference netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
